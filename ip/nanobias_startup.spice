@@ -1,0 +1,41 @@
+*------------------------------------------------------------------------------
+* nanobias_startup.spice
+* Current-starved start-up of both core loops
+*------------------------------------------------------------------------------
+* run is pulled up through copies of both loops' PMOS gates in series and
+* pulled down by a copy of the PTAT current. It rises only when the CTAT
+* current exceeds 0.125 of the PTAT current, a ratio that no corner moves. While
+* kicked, each loop's current is bounded by its own resistor, so the
+* comparison holds during the kick too. The capacitor to vss keeps run low
+* while vdd ramps, so every power-up begins with a kick.
+
+.subckt nanobias_startup vdd vss vpp vpc vn1 vctat vcn
+
+XCR   run   vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                             ; 32 fF, ten times the gate load of run
+
+* sense, starved pull-up, in units of w=1 l=16
+XMU1A run   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; two units on the PTAT gate
+XMU1B run   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMU2A up    vpc   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; two units on the CTAT gate
+XMU2B up    vpc   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* sense, PTAT pull-down
+XMX1A pd    vpp   x1    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; stack of four units, a quarter unit, sets the 0.125 ratio
+XMX1B x1    vpp   x2    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMX1C x2    vpp   x3    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMX1D x3    vpp   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMX2  pd    pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMX3  run   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1:1
+
+* injectors
+XMK1  vn1   run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1 uA, far above the loop current
+XMK2  vctat run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK3  vcn   run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the cascode bias has a zero state of its own
+
+* wire loads (estimate)
+Cw_run   run   vss 3f
+Cw_up    up    vss 1f
+Cw_pd    pd    vss 1f
+Cw_x     x1    vss 1f
+
+.ends nanobias_startup
