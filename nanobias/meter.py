@@ -1,0 +1,365 @@
+#------------------------------------------------------------------------------
+# meter.py
+# Tester and ngspice meters for the trim benches
+#------------------------------------------------------------------------------
+import ctypes
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nanobias.kit import ROOT
+
+CODES = range(32)
+LOWEST = 1e-9
+HIGHEST = 100e-9
+
+TOP = ROOT / "ip" / "nanobias.spice"
+FIXTURE = ROOT / "benches" / "fixture.sp"
+LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
+
+OUTPUTS = ("out0", "out1", "out2", "out3")
+AMMETERS = {"out0": "vout0", "out1": "vout1", "out2": "vout2", "out3": "vout3", "rep": "vrep"}
+SETTLE = 1.5e-3
+WINDOW = 100e-6
+STEP = 1e-6
+HOLD = 0.5
+
+PRECHARGE = 0.8
+SWING = 0.5
+CAP_RELEASE = 2e-6
+CAP_RAMP = 10e-6
+
+
+class MeterError(RuntimeError):
+    """A reading that is missing or garbled, or a simulation that failed."""
+
+
+def check_reading(code, current):
+    """Return a replica reading that is a plausible current, or raise."""
+    if not math.isfinite(current):
+        raise MeterError(f"the reading for code {code} is {current}, not a finite current")
+    if not LOWEST <= current <= HIGHEST:
+        raise MeterError(f"the reading for code {code} is {current:.4g} A, outside {LOWEST:g} A to {HIGHEST:g} A")
+    return current
+
+
+#------------------------------------------------------------------------------
+# Tester readings as text
+#------------------------------------------------------------------------------
+def parse_reading(line):
+    """Split a reading line 'N I' into the code N (0 to 31) and the current I in amperes."""
+    fields = line.split()
+    if len(fields) != 2:
+        raise MeterError(f"the line {line.strip()!r} is not a reading '<code> <current in A>'")
+    code_text, current_text = fields
+    if not re.fullmatch(r"\d+", code_text) or int(code_text) not in CODES:
+        raise MeterError(f"the line {line.strip()!r} does not start with a code from 0 to 31")
+    try:
+        current = float(current_text)
+    except ValueError:
+        raise MeterError(f"the current {current_text!r} in the line {line.strip()!r} is not a number") from None
+    return int(code_text), current
+
+
+def _reading_lines(lines):
+    for number, line in enumerate(lines, 1):
+        if line.strip() and not line.lstrip().startswith("#"):
+            yield number, line
+
+
+class StreamMeter:
+    """Readings from a tester over two text streams.
+
+    For each reading the trim writes the request 'code N' and reads back one
+    line 'N I', with N the code asked for and I the replica current in amperes
+    (for example '8 1.734e-08'). Blank lines and lines starting with '#' are
+    skipped. A reply for another code, a line of another form, a current that
+    is not a number and the end of the input all fail.
+    """
+
+    def __init__(self, replies, requests):
+        self.replies = _reading_lines(replies)
+        self.requests = requests
+
+    def read(self, code):
+        self.requests.write(f"code {code}\n")
+        self.requests.flush()
+        for _, line in self.replies:
+            answered, current = parse_reading(line)
+            if answered != code:
+                raise MeterError(f"the line {line.strip()!r} answers code {answered}, but code {code} was asked for")
+            return current
+        raise MeterError(f"the input ended with no reading for code {code}")
+
+
+class TableMeter:
+    """Readings from a file of lines 'N I', at most one for each code, in any order."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise MeterError(f"there is no readings file {self.path}")
+        self.currents = {}
+        for number, line in _reading_lines(self.path.read_text().splitlines()):
+            try:
+                code, current = parse_reading(line)
+            except MeterError as error:
+                raise MeterError(f"{self.path}, line {number}: {error}") from None
+            if code in self.currents:
+                raise MeterError(f"{self.path}, line {number}: code {code} is read a second time")
+            self.currents[code] = current
+
+    def read(self, code):
+        if code not in self.currents:
+            raise MeterError(f"{self.path} has no reading for code {code}")
+        return self.currents[code]
+
+
+#------------------------------------------------------------------------------
+# libngspice session
+#------------------------------------------------------------------------------
+class _Vector(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_ControlledExit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                   ctypes.c_int, ctypes.c_void_p)
+_Running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+_FAILURE = re.compile(r"\berror\b|abort|interrupted|no such command|too small|fatal|cannot|can't|"
+                      r"could not|not found|unknown|undefined|aren't any", re.I)
+
+
+class _Library:
+    """The process's one copy of libngspice, with the text it has printed."""
+
+    handle = None
+    printed = []
+    exits = []
+
+    @classmethod
+    def load(cls):
+        if cls.handle is None:
+            try:
+                handle = ctypes.CDLL(LIBRARY)
+            except OSError as error:
+                raise MeterError(f"libngspice can't be loaded from {LIBRARY}: {error}") from None
+            handle.ngSpice_Command.argtypes = [ctypes.c_char_p]
+            handle.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+            handle.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+            cls.callbacks = (_SendChar(cls._print), _SendStat(cls._status),
+                             _ControlledExit(cls._exit), _Running(cls._running))
+            printed, status, exited, running = cls.callbacks
+            if handle.ngSpice_Init(printed, status, exited, None, None, running, None) != 0:
+                raise MeterError("libngspice failed to start")
+            cls.handle = handle
+        return cls.handle
+
+    @staticmethod
+    def _print(text, ident, user):
+        _Library.printed.append(text.decode(errors="replace"))
+        return 0
+
+    @staticmethod
+    def _status(text, ident, user):
+        return 0
+
+    @staticmethod
+    def _exit(status, unload, quit, ident, user):
+        _Library.exits.append(status)
+        return 0
+
+    @staticmethod
+    def _running(running, ident, user):
+        return 0
+
+
+class Ngspice:
+    """One circuit in libngspice, driven command by command, with every line logged."""
+
+    def __init__(self, deck, log):
+        self.library = _Library.load()
+        self.log = open(log, "w")
+        for setting in ("set num_threads=1", "set ngbehavior=hsa", "destroy all"):
+            self.command(setting)
+        self.command("remcirc", check=False)
+        self.command(f"source {deck}")
+
+    def command(self, text, check=True):
+        """Run one command and return what it printed; any error raises MeterError."""
+        _Library.printed.clear()
+        exits = len(_Library.exits)
+        status = self.library.ngSpice_Command(text.encode())
+        printed = list(_Library.printed)
+        self.log.write(f"> {text}\n" + "".join(line + "\n" for line in printed))
+        self.log.flush()
+        if not check:
+            return printed
+        failures = [line for line in printed
+                    if (line.startswith("stderr") or line.lower().startswith("stdout error")) and _FAILURE.search(line)]
+        if status != 0 or failures or len(_Library.exits) > exits:
+            reason = failures[0].removeprefix("stderr ").strip() if failures else f"status {status}"
+            raise MeterError(f"ngspice failed on '{text}': {reason} (log {self.log.name})")
+        return printed
+
+    def vector(self, name):
+        pointer = self.library.ngGet_Vec_Info(name.encode())
+        if not pointer or pointer.contents.length <= 0 or not pointer.contents.real:
+            raise MeterError(f"ngspice has no vector {name} (log {self.log.name})")
+        found = pointer.contents
+        return np.ctypeslib.as_array(found.real, shape=(found.length,)).copy()
+
+    def close(self):
+        self.command("remcirc", check=False)
+        self.log.close()
+
+
+#------------------------------------------------------------------------------
+# Corner and run folder
+#------------------------------------------------------------------------------
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        names = ("CORNER", "PROCESS", "VDD", "TEMP", "HEADER", "NETLIST", "DIR")
+        missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+        if missing:
+            raise MeterError(f"{', '.join(missing)} not set, so there is no corner to simulate")
+        get = lambda name: os.environ[f"SIGNOFF_{name}"]
+        return cls(get("CORNER"), get("PROCESS"), float(get("VDD")), float(get("TEMP")),
+                   os.environ.get("SIGNOFF_SEED", ""), Path(get("HEADER")), Path(get("NETLIST")), Path(get("DIR")))
+
+    def __str__(self):
+        sample = f", mismatch seed {self.seed}" if self.seed else ""
+        return f"{self.name} ({self.process}, {self.vdd:g} V, {self.temp:g} C{sample})"
+
+
+#------------------------------------------------------------------------------
+# Bench on the fixture
+#------------------------------------------------------------------------------
+class Run:
+    """Waveforms of one transient."""
+
+    def __init__(self, time, waves, log):
+        self.time = time
+        self.waves = waves
+        self.log = log
+
+    def wave(self, name):
+        return self.waves[AMMETERS.get(name, name)]
+
+    def mean(self, name, window=WINDOW):
+        """Mean of a wave over the last window of the run."""
+        end = self.time[-1]
+        return self.integral(name, end - window, end) / window
+
+    def integral(self, name, start, end):
+        if start < self.time[0] or end > self.time[-1] or start >= end:
+            raise MeterError(f"{start:g} s to {end:g} s is not inside the run (log {self.log})")
+        inside = (self.time > start) & (self.time < end)
+        time = np.concatenate(([start], self.time[inside], [end]))
+        wave = np.interp(time, self.time, self.wave(name))
+        return float(np.trapezoid(wave, time))
+
+    def falling(self, name, level, after):
+        """Time at which a wave first falls through level after a given time."""
+        wave = self.wave(name)
+        later = np.flatnonzero((self.time >= after) & (wave <= level))
+        if len(later) == 0 or later[0] == 0:
+            raise MeterError(f"{name} never fell to {level:g} V after {after:g} s (log {self.log})")
+        index = later[0]
+        before, at = wave[index - 1], wave[index]
+        if before <= level:
+            raise MeterError(f"{name} was already below {level:g} V at {after:g} s (log {self.log})")
+        share = (before - level) / (before - at)
+        return float(self.time[index - 1] + share * (self.time[index] - self.time[index - 1]))
+
+
+class Bench:
+    """The fixture around a nanobias top level in one ngspice session."""
+
+    def __init__(self, corner, name, top=TOP, settle=SETTLE):
+        self.corner = corner
+        self.settle = settle
+        folder = Path(corner.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        files = (corner.header, corner.netlist, Path(top), FIXTURE)
+        for path in files:
+            if not Path(path).is_file():
+                raise MeterError(f"{path} is missing")
+        deck = folder / f"{name}.sp"
+        deck.write_text(f"* {name} bench at {corner.name}\n"
+                        + "".join(f".include {Path(path).resolve()}\n" for path in files) + ".end\n")
+        self.session = Ngspice(deck, folder / f"{name}.log")
+
+    def run(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", stop=None, step=STEP):
+        """One transient from power-up at one code, with every output held at volts.
+
+        mode is 'hold' (ton at 0.55 V), 'ontime' (the capacitor on ton, let go
+        at the settle time) or 'capacitor' (the capacitor alone, ramped down).
+        """
+        if code not in CODES or k not in range(16):
+            raise ValueError(f"code {code} or k {k} out of range")
+        stop = self.settle if stop is None else stop
+        parameters = {f"trim{bit}": code >> bit & 1 for bit in range(5)}
+        parameters |= {f"k{bit}": k >> bit & 1 for bit in range(4)}
+        parameters |= {f"vout{index}": volts for index in range(4)}
+        parameters |= {"rep_en": rep_en, "vrep": HOLD, "vdd": vdd,
+                       "ontime": int(mode == "ontime"), "capmeter": int(mode == "capacitor"),
+                       "release": CAP_RELEASE if mode == "capacitor" else self.settle,
+                       "precharge": PRECHARGE, "swing": SWING, "cramp": CAP_RAMP}
+
+        session = self.session
+        session.command("destroy all")
+        for name, value in parameters.items():
+            session.command(f"alterparam {name}={value:.12g}")
+        session.command("reset")
+
+        # Set the temperature after the reset, because the reset restores the deck's .temp.
+        session.command(f"option temp={temp:.12g}")
+        session.command("delete all")
+        ammeters = (*AMMETERS.values(), "vpre")
+        session.command("save " + " ".join(f"{ammeter}#branch" for ammeter in ammeters) + " ton")
+        printed = session.command(f"tran {step:.6g} {stop:.12g}")
+        analysed = [float(match[1]) for line in printed if (match := re.search(r"analysis at TEMP = (\S+)", line))]
+        if not analysed or abs(analysed[-1] - temp) > 1e-6:
+            raise MeterError(f"the run was not at {temp:g} C: {analysed} (log {session.log.name})")
+
+        time = session.vector("time")
+        if abs(time[-1] - stop) > 1e-6 * stop:
+            raise MeterError(f"the transient ended at {time[-1]:g} s, short of {stop:g} s (log {session.log.name})")
+        waves = {ammeter: session.vector(f"{ammeter}#branch") for ammeter in ammeters}
+        waves["ton"] = session.vector("ton")
+        return Run(time, waves, session.log.name)
+
+    def close(self):
+        self.session.close()
+
+
+class ReplicaMeter:
+    """The replica current read by ngspice, settled from power-up at one temperature and supply."""
+
+    def __init__(self, bench, temp, vdd):
+        self.bench = bench
+        self.temp = temp
+        self.vdd = vdd
+
+    def read(self, code):
+        return self.bench.run(code, temp=self.temp, vdd=self.vdd, rep_en=1).mean("rep")

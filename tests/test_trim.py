@@ -1,0 +1,412 @@
+#------------------------------------------------------------------------------
+# test_trim.py
+# Production trim, its meters and its command benches
+#------------------------------------------------------------------------------
+import io
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+# The project is not installed, so its root goes on the path
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nanobias.drift import drift_bench
+from nanobias.kit import header
+from nanobias.meter import (Bench, Corner, MeterError, StreamMeter, TableMeter, check_reading,
+                            parse_reading)
+from nanobias.ontime import capacitance, ontime_bench
+from nanobias.trim import TARGET, TrimRejected, trim, trim_bench
+
+CASES = ROOT / "tests" / "cases"
+STANDIN = CASES / "nanobias_standin.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class LawMeter:
+    """A part that reads 20 nA x gain x (45 + code) / 60.5 and records what is asked."""
+
+    def __init__(self, gain):
+        self.gain = gain
+        self.asked = []
+
+    def read(self, code):
+        self.asked.append(code)
+        return TARGET * self.gain * (45 + code) / 60.5
+
+
+class RecordingMeter:
+    """A readings file that records the codes asked for."""
+
+    def __init__(self, name):
+        self.table = TableMeter(CASES / name)
+        self.asked = []
+
+    def read(self, code):
+        self.asked.append(code)
+        return self.table.read(code)
+
+
+def run_trim(arguments, replies=""):
+    return subprocess.run([sys.executable, "-m", "nanobias.trim", *arguments], input=replies, cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def replies_for(name, codes):
+    table = TableMeter(CASES / name)
+    return "".join(f"{code} {table.read(code):.6e}\n" for code in codes)
+
+
+#------------------------------------------------------------------------------
+# Procedure on known readings
+#------------------------------------------------------------------------------
+@pytest.mark.parametrize("gain, code", [(0.85, 26), (0.95, 19), (1.07, 12), (1.25, 3)])
+def test_linear_law_gives_nearest_code(gain, code):
+    result = trim(LawMeter(gain))
+    assert result.code == code
+    assert result.residual == pytest.approx(gain * (45 + code) / 60.5 - 1, abs=1e-12)
+    assert result.step == pytest.approx(gain / 60.5, rel=1e-9)
+
+
+def test_linear_file_reads_fit_codes_then_neighbours():
+    meter = RecordingMeter("trim_linear.txt")
+    result = trim(meter)
+    assert meter.asked == [8, 24, 11, 12, 13]
+    assert result.fitted == pytest.approx(60.5 / 1.07 - 45, abs=1e-3)
+    assert result.code == 12
+    assert result.residual == pytest.approx(0.0081, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["trim_linear.txt", "trim_fit_one_off.txt", "trim_recode.txt"])
+def test_fit_codes_in_either_order_give_the_same_code(name):
+    forward, backward = RecordingMeter(name), RecordingMeter(name)
+    ahead = trim(forward, first=8)
+    behind = trim(backward, first=24)
+    assert forward.asked[:2] == [8, 24]
+    assert backward.asked[:2] == [24, 8]
+    assert (ahead.code, ahead.fitted, ahead.residual) == (behind.code, behind.fitted, behind.residual)
+
+
+@pytest.mark.parametrize("gain, asked", [
+    (60.5 / 59, [8, 24, 13, 14, 15, 16]),
+    (60.5 / 60, [8, 24, 14, 15, 16]),
+    (60.5 / 61, [8, 24, 15, 16, 17]),
+    (60.5 / 62, [8, 24, 15, 16, 17, 18]),
+    (60.5 / 64, [8, 24, 18, 19, 20]),
+])
+def test_carry_codes_are_read_together(gain, asked):
+    meter = LawMeter(gain)
+    trim(meter)
+    assert meter.asked == asked
+
+
+def test_best_code_past_the_carry_is_found():
+    meter = RecordingMeter("trim_past_carry.txt")
+    result = trim(meter)
+    assert round(result.fitted) == 17
+    assert meter.asked == [8, 24, 15, 16, 17, 18]
+    assert result.code == 15
+
+
+def test_replica_falling_with_code_is_rejected():
+    meter = LawMeter(1.0)
+    meter.read = lambda code: TARGET * (60.5 - (code - 15.5)) / 60.5
+    with pytest.raises(TrimRejected, match="does not rise with the code"):
+        trim(meter)
+
+
+def test_non_monotonic_neighbours_are_rejected():
+    meter = LawMeter(1.07)
+    law = meter.read
+    meter.read = lambda code: law(13) if code == 11 else law(code)
+    with pytest.raises(TrimRejected, match="does not rise from code 11 to code 12"):
+        trim(meter)
+
+
+#------------------------------------------------------------------------------
+# Review finding R4
+#------------------------------------------------------------------------------
+def test_fit_one_code_off_is_recoded_to_the_better_neighbour():
+    result = trim(TableMeter(CASES / "trim_fit_one_off.txt"))
+    assert round(result.fitted) == 10
+    assert result.code == 11
+    assert abs(result.residual) < 0.0005
+
+
+def test_fitted_code_at_1p15_pct_is_recoded():
+    meter = TableMeter(CASES / "trim_recode.txt")
+    result = trim(meter)
+    assert round(result.fitted) == 16
+    assert meter.read(16) / TARGET - 1 == pytest.approx(0.0115, abs=1e-5)
+    assert result.code == 15
+    assert result.residual == pytest.approx(-0.00507, abs=5e-5)
+
+
+def test_best_reading_1p15_pct_off_at_mid_code_is_rejected():
+    with pytest.raises(TrimRejected, match=r"best code 15 reads -1\.15 %"):
+        trim(TableMeter(CASES / "trim_wide_carry.txt"))
+
+
+#------------------------------------------------------------------------------
+# Rejected parts
+#------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, fitted", [("trim_range_high.txt", "-4.67"), ("trim_range_low.txt", "41.43")])
+def test_out_of_range_part_is_rejected(name, fitted):
+    meter = RecordingMeter(name)
+    with pytest.raises(TrimRejected, match=f"fitted code {re.escape(fitted)} is outside 0 to 31"):
+        trim(meter)
+    assert meter.asked == [8, 24]
+
+
+@pytest.mark.parametrize("name", ["trim_range_high.txt", "trim_range_low.txt", "trim_wide_carry.txt"])
+def test_rejected_part_writes_no_code(name):
+    done = run_trim(["--readings", str(CASES / name)])
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "part rejected" in done.stderr and "no code written" in done.stderr
+
+
+GARBLED = [
+    ("", "input ended with no reading for code 8"),
+    ("8 1.874711e-08\n", "input ended with no reading for code 24"),
+    ("8 abc\n", "'abc' in the line '8 abc' is not a number"),
+    ("8\n", "is not a reading"),
+    ("8 1.874711e-08 A\n", "is not a reading"),
+    ("8,1.874711e-08\n", "is not a reading"),
+    ("x8 1.874711e-08\n", "does not start with a code"),
+    ("40 1.874711e-08\n", "does not start with a code from 0 to 31"),
+    ("9 1.874711e-08\n", "answers code 9, but code 8 was asked for"),
+    ("8 nan\n", "is nan, not a finite current"),
+    ("8 inf\n", "is inf, not a finite current"),
+    ("8 -1.874711e-08\n", "outside 1e-09 A to 1e-07 A"),
+    ("8 0\n", "outside 1e-09 A to 1e-07 A"),
+    ("8 18.75\n", "outside 1e-09 A to 1e-07 A"),
+    ("8 1.874711e-08\n24 2.440661e-08\n11 nan\n", "the reading for code 11 is nan"),
+]
+
+
+@pytest.mark.parametrize("replies, message", GARBLED)
+def test_missing_or_garbled_reading_is_rejected(replies, message):
+    requests = io.StringIO()
+    with pytest.raises(TrimRejected, match=re.escape(message)):
+        trim(StreamMeter(io.StringIO(replies), requests))
+    assert "trim" not in requests.getvalue()
+
+
+@pytest.mark.parametrize("replies, message", GARBLED[:4])
+def test_garbled_tester_input_fails_on_the_command_line(replies, message):
+    done = run_trim([], replies)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert not re.search(r"(?m)^trim ", done.stdout)
+
+
+def test_tester_protocol_in_both_orders():
+    ahead = run_trim([], replies_for("trim_linear.txt", [8, 24, 11, 12, 13]))
+    behind = run_trim(["--first", "24"], replies_for("trim_linear.txt", [24, 8, 11, 12, 13]))
+    assert ahead.returncode == 0 and behind.returncode == 0
+    assert ahead.stdout.split("\n")[:2] == ["code 8", "code 24"]
+    assert behind.stdout.split("\n")[:2] == ["code 24", "code 8"]
+    assert ahead.stdout.strip().split("\n")[-1] == behind.stdout.strip().split("\n")[-1] == "trim 12"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [line for line in lines if not line.startswith("12 ")], "has no reading for code 12"),
+    (lambda lines: lines + ["12 2.0e-08"], "code 12 is read a second time"),
+    (lambda lines: lines + ["12 twenty"], "'twenty' in the line '12 twenty' is not a number"),
+])
+def test_garbled_readings_file_fails(tmp_path, edit, message):
+    path = tmp_path / "readings.txt"
+    path.write_text("\n".join(edit((CASES / "trim_linear.txt").read_text().splitlines())) + "\n")
+    done = run_trim(["--readings", str(path)])
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert done.stdout == ""
+
+
+def test_missing_readings_file_fails(tmp_path):
+    done = run_trim(["--readings", str(tmp_path / "absent.txt")])
+    assert done.returncode == 1
+    assert "there is no readings file" in done.stderr
+
+
+#------------------------------------------------------------------------------
+# Text meter parser
+#------------------------------------------------------------------------------
+@pytest.mark.parametrize("line, reading", [
+    ("8 1.734e-08", (8, 1.734e-08)),
+    ("  24\t2.5E-8  \n", (24, 2.5e-08)),
+    ("0 0.00000002", (0, 2e-08)),
+    ("31 3e-8", (31, 3e-08)),
+])
+def test_parser_reads_code_and_current(line, reading):
+    assert parse_reading(line) == reading
+
+
+@pytest.mark.parametrize("line", ["", "8", "8 2e-8 3", "32 2e-8", "-1 2e-8", "8.0 2e-8", "8 twenty", "8 20n"])
+def test_parser_refuses_other_lines(line):
+    with pytest.raises(MeterError):
+        parse_reading(line)
+
+
+@pytest.mark.parametrize("current, good", [(1e-9, True), (1e-7, True), (0.99e-9, False), (1.01e-7, False),
+                                           (-2e-8, False), (float("nan"), False)])
+def test_reading_range(current, good):
+    if good:
+        assert check_reading(8, current) == current
+    else:
+        with pytest.raises(MeterError):
+            check_reading(8, current)
+
+
+def test_tester_meter_skips_comments_and_writes_requests():
+    requests = io.StringIO()
+    meter = StreamMeter(io.StringIO("# tester ready\n\n8 1.9e-08\n"), requests)
+    assert meter.read(8) == 1.9e-08
+    assert requests.getvalue() == "code 8\n"
+
+
+def test_table_meter_skips_comments():
+    table = TableMeter(CASES / "trim_linear.txt")
+    assert sorted(table.currents) == list(range(32))
+    assert table.read(12) == pytest.approx(20e-9 * 1.07 * 57 / 60.5, rel=1e-6)
+
+
+#------------------------------------------------------------------------------
+# Command benches on the stand-in
+#------------------------------------------------------------------------------
+def corner(folder, process="tt", vdd=1.7, temp=27.0, name="tt"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(process, temp, vdd))
+    (folder / "cells.spice").write_text("* the stand-in needs no leaf cells\n")
+    return Corner(name, process, vdd, temp, "", folder / "header.spice", folder / "cells.spice", folder)
+
+
+def figures(lines, name):
+    found = [FIGURE.match(line) for line in lines if not line.startswith("#")]
+    assert all(found), lines
+    assert {match[1] for match in found} == {name}
+    return [float(match[2]) for match in found]
+
+
+def standin_current(code, gain=1.0, volts=0.5):
+    return 0.35372e-9 * (45 + code) * gain * (1 + 0.005 * (volts - 0.5))
+
+
+def test_trim_bench_on_standin(tmp_path):
+    lines = trim_bench(corner(tmp_path), STANDIN)
+    assert "# code = 12" in lines
+    expected = [100 * (standin_current(12, gain, volts) / TARGET - 1)
+                for volts in (0.2, 0.8) for gain in (1.0, 1.004, 0.996, 1.002)]
+    assert figures(lines, "error_pct") == pytest.approx(expected, abs=0.005)
+
+
+def test_trim_bench_uses_corner_supply(tmp_path):
+    lines = trim_bench(corner(tmp_path, "ss", 1.5, 0.0, "ss_cold"), STANDIN)
+    assert "# out0 at 0.60 V" in " ".join(lines)
+    # 2.7 % low at 0 C, so code 13 reads -0.19 % and code 14 +1.53 %
+    assert "# code = 13" in lines
+
+
+def test_drift_bench_on_standin(tmp_path):
+    drifts = figures(drift_bench(corner(tmp_path), STANDIN), "drift_pct")
+    assert drifts == pytest.approx([-2.7] * 4 + [4.3] * 4, abs=0.005)
+
+
+def test_ontime_bench_on_standin_at_cold_corner(tmp_path):
+    lines = ontime_bench(corner(tmp_path, "ss", 1.5, 0.0, "ss_cold"), STANDIN)
+    assert "# code = 12" in lines
+    capacitor = next(line for line in lines if "on-time capacitor" in line)
+    assert float(capacitor.split()[3]) == pytest.approx(2.23e3 * (31.47 + 0.245) ** 2 * 1e-6, rel=1e-3)
+    errors = [float(match[2]) for match in map(FIGURE.match, lines) if match and match[1] == "error_pct"]
+    steps = [float(match[2]) for match in map(FIGURE.match, lines) if match and match[1] == "step_pct"]
+    sink = standin_current(12) * 0.973 / TARGET
+    assert errors == pytest.approx([100 * (1 / sink - 1)] * 15, abs=0.03)
+    assert steps == pytest.approx([100 / (k + 1) for k in range(1, 15)], abs=0.03)
+
+
+def test_mismatch_sample_holds_across_runs(tmp_path):
+    values = []
+    for seed in (None, 3, 4):
+        (tmp_path / "header.spice").write_text(header("tt", 27.0, 1.7, seed))
+        (tmp_path / "cells.spice").write_text("* the stand-in needs no leaf cells\n")
+        place = Corner("tt", "tt", 1.7, 27.0, seed, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+        bench = Bench(place, "sample", STANDIN)
+        values.append([capacitance(bench, 12, 27.0, 1.7) for _ in range(2)])
+        bench.close()
+    assert [first == second for first, second in values] == [True] * 3
+    assert len({first for first, _ in values}) == 3
+
+
+def test_bench_rejects_part_out_of_range(tmp_path):
+    strong = tmp_path / "strong.spice"
+    strong.write_text(STANDIN.read_text().replace("unit=0.35372n", "unit=0.5306n"))
+    with pytest.raises(TrimRejected, match="outside 0 to 31"):
+        trim_bench(corner(tmp_path / "run"), strong)
+
+
+def test_bench_command_prints_figures_only_for_an_accepted_part(tmp_path):
+    place = corner(tmp_path)
+    environment = os.environ | {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.7",
+                                "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "", "SIGNOFF_HEADER": str(place.header),
+                                "SIGNOFF_NETLIST": str(place.netlist), "SIGNOFF_DIR": str(tmp_path)}
+    command = [sys.executable, "-m", "nanobias.trim", "--bench", "--top"]
+    done = subprocess.run([*command, str(STANDIN)], cwd=ROOT, env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stderr
+    assert len(figures(done.stdout.strip().split("\n"), "error_pct")) == 8
+
+    strong = tmp_path / "strong.spice"
+    strong.write_text(STANDIN.read_text().replace("unit=0.35372n", "unit=0.5306n"))
+    done = subprocess.run([*command, str(strong)], cwd=ROOT, env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "outside 0 to 31" in done.stderr
+
+
+def test_bench_command_without_corner_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "nanobias.trim", "--bench"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert done.stdout == ""
+
+
+#------------------------------------------------------------------------------
+# ngspice failures
+#------------------------------------------------------------------------------
+def test_missing_top_level_fails(tmp_path):
+    with pytest.raises(MeterError, match="missing"):
+        Bench(corner(tmp_path), "trim", tmp_path / "absent.spice")
+
+
+def test_unknown_subcircuit_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(STANDIN.read_text().replace("Rsettle  nominal   ref  50k", "Xsettle  nominal ref no_such_cell"))
+    with pytest.raises(MeterError, match="ngspice failed"):
+        Bench(corner(tmp_path / "run"), "trim", broken)
+
+
+def test_missing_vector_fails(tmp_path):
+    bench = Bench(corner(tmp_path), "trim", STANDIN)
+    run = bench.run(12, temp=27.0, vdd=1.7, stop=200e-6)
+    with pytest.raises(MeterError, match="no vector no_such_node"):
+        bench.session.vector("no_such_node")
+    with pytest.raises(MeterError, match="never fell"):
+        run.falling("ton", 0.3, 100e-6)
+    with pytest.raises(MeterError, match="not inside the run"):
+        run.mean("rep", window=300e-6)
+    bench.close()
+
+
+def test_failed_transient_fails(tmp_path):
+    bench = Bench(corner(tmp_path), "trim", STANDIN)
+    with pytest.raises(MeterError, match="ngspice failed"):
+        bench.session.command("tran 1u 1m 2m")
+    bench.close()
