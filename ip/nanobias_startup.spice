@@ -9,7 +9,7 @@
 * comparison holds during the kick too. The capacitor to vss keeps run low
 * while vdd ramps, so every power-up begins with a kick.
 
-.subckt nanobias_startup vdd vss vpp vpc vn1 vctat vcn
+.subckt nanobias_startup vdd vss vpp vpc vn1 vctat vcn vnrc
 
 XCR   run   vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                             ; 32 fF, ten times the gate load of run
 
@@ -31,6 +31,7 @@ XMX3  run   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.
 XMK1  vn1   run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1 uA, far above the loop current
 XMK2  vctat run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK3  vcn   run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the cascode bias has a zero state of its own
+XMK4  vnrc  run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; so has the mirror's NMOS cascode line
 
 * wire loads (estimate)
 Cw_run   run   vss 3f
