@@ -2,9 +2,10 @@
 * nanobias_core.spice
 * PTAT plus CTAT reference with 5-bit trim DAC
 *------------------------------------------------------------------------------
-* Start-up nets: the start-up senses vpp and vpc and kicks vn1, vctat and vcn.
+* Start-up nets: the start-up senses vpp, vpc and vcp, kicks vn1, vctat and vcn up
+* and vps down, and drives kick, which shorts RP and RC while it is high.
 
-.subckt nanobias_core vdd vss trim0 trim1 trim2 trim3 trim4 itrim vpp vpc vn1 vctat vcn
+.subckt nanobias_core vdd vss trim0 trim1 trim2 trim3 trim4 itrim vpp vpc vcp vn1 vctat vcn vps kick
 
 *------------------------------------------------------------------------------
 * PTAT loop, I = VT ln 8 / RP, 6 nA a branch
@@ -31,6 +32,7 @@ XRP1    rp1    rp2    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRP2    rp2    rp3    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRP3    rp3    rp4    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRP4    rp4    vss    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
+XMKP     r2     kick    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; shorts RP during the kick, so M2 slews vpp at microamps
 
 *------------------------------------------------------------------------------
 * CTAT loop, I = VGS3 / RC, 4 nA a branch
@@ -74,6 +76,8 @@ XRC26  rc26   rc27   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRC27  rc27   rc28   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRC28  rc28   rc29   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRC29  rc29   vss    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
+
+XMKC     va     kick    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; shorts RC during the kick, so M4 slews vpc
 
 *------------------------------------------------------------------------------
 * Cascode bias
@@ -243,8 +247,9 @@ XMIN4    trimb4 trim4   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  a
 *------------------------------------------------------------------------------
 XCPP vpp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, coupling 30 over the gate's drain side
 XCPC vpc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; same as vpp
-XCPS vps vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; beside about 4 pF of DAC gate
+
 XCN1 vn1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCCT vctat vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; dominant pole of the M3, M4 local loop
 
 * wire loads (estimate)
 Cw_vn1    vn1    vss 5f

@@ -2,22 +2,23 @@
 * nanobias_startup.spice
 * Current-starved start-up of both core loops
 *------------------------------------------------------------------------------
-* run is pulled up through copies of both loops' PMOS gates in series and
+* run is pulled up through copies of both loops' PMOS gates and cascode in series and
 * pulled down by a copy of the PTAT current. It rises only when the CTAT
 * current exceeds 0.125 of the PTAT current, a ratio that no corner moves. While
 * kicked, each loop's current is bounded by its own resistor, so the
 * comparison holds during the kick too. The capacitor to vss keeps run low
 * while vdd ramps, so every power-up begins with a kick.
 
-.subckt nanobias_startup vdd vss vpp vpc vn1 vctat vcn vnrc
+.subckt nanobias_startup vdd vss vpp vpc vcp vn1 vctat vcn vnrc vps kick
 
-XCR   run   vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                             ; 32 fF, ten times the gate load of run
+XCR   run   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                           ; 0.2 pF, keeps run low against the injector gates as vdd ramps
 
 * sense, starved pull-up, in units of w=1 l=16
-XMU1A run   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; two units on the PTAT gate
-XMU1B run   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMU1A upc   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; two units on the PTAT gate
+XMU1B upc   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMU2A up    vpc   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; two units on the CTAT gate
 XMU2B up    vpc   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMU3  run   vcp   upc   vdd sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58   as=0.58   pd=4.58 ps=4.58 ; cascode as in the loops, so a cascode line at vdd reads as no current
 
 * sense, PTAT pull-down
 XMX1A pd    vpp   x1    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; stack of four units, a quarter unit, sets the 0.125 ratio
@@ -33,10 +34,19 @@ XMK2  vctat run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.
 XMK3  vcn   run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the cascode bias has a zero state of its own
 XMK4  vnrc  run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; so has the mirror's NMOS cascode line
 
+* kick inverter
+XMI1  kick  run   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=2   ad=0.29   as=0.29   pd=2.58 ps=2.58 ; threshold near vdd / 2 against the weaker pfet
+XMI2  kick  run   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* injector on the DAC gate
+XMK5  vps   kick  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5 pF that the 5 nA sum would slew in 700 us
+
 * wire loads (estimate)
 Cw_run   run   vss 3f
 Cw_up    up    vss 1f
+Cw_upc   upc   vss 1f
 Cw_pd    pd    vss 1f
+Cw_kick  kick  vss 2f
 Cw_x     x1    vss 1f
 
 .ends nanobias_startup
