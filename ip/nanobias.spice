@@ -5,7 +5,7 @@
 
 .subckt nanobias vdd vss out0 out1 out2 out3 rep rep_en trim0 trim1 trim2 trim3 trim4 k0 k1 k2 k3 ton
 
-Xstartup vdd vss vpp vpc vcp vn1 vctat vcn vnrc vps kick nanobias_startup
+Xstartup vdd vss vpp vpc vcp vn1 vctat vcn vnrc vnr vps kick nanobias_startup
 Xcore    vdd vss trim0 trim1 trim2 trim3 trim4 itrim vpp vpc vcp vn1 vctat vcn vps kick nanobias_core
 Xmirror  vdd vss itrim rep_en out0 out1 out2 out3 rep vnr vnrc nanobias_mirror
 Xontime  vdd vss vnr vnrc k0 k1 k2 k3 ton nanobias_ontime

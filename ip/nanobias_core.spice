@@ -247,7 +247,7 @@ XMIN4    trimb4 trim4   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  a
 *------------------------------------------------------------------------------
 XCPP vpp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, coupling 30 over the gate's drain side
 XCPC vpc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; same as vpp
-
+XCPS vps vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; beside about 4 pF of DAC gate
 XCN1 vn1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCCT vctat vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; dominant pole of the M3, M4 local loop
 

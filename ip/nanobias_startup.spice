@@ -9,9 +9,9 @@
 * comparison holds during the kick too. The capacitor to vss keeps run low
 * while vdd ramps, so every power-up begins with a kick.
 
-.subckt nanobias_startup vdd vss vpp vpc vcp vn1 vctat vcn vnrc vps kick
+.subckt nanobias_startup vdd vss vpp vpc vcp vn1 vctat vcn vnrc vnr vps kick
 
-XCR   run   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                           ; 0.2 pF, keeps run low against the injector gates as vdd ramps
+XCR   run   vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                             ; 32 fF, keeps run low against the inverter gates as vdd ramps
 
 * sense, starved pull-up, in units of w=1 l=16
 XMU1A upc   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; two units on the PTAT gate
@@ -29,14 +29,19 @@ XMX2  pd    pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.
 XMX3  run   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1:1
 
 * injectors
-XMK1  vn1   run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1 uA, far above the loop current
-XMK2  vctat run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK3  vcn   run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the cascode bias has a zero state of its own
-XMK4  vnrc  run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; so has the mirror's NMOS cascode line
+XMK1  vn1   inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 1 uA, far above the loop current
+XMK2  vctat inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK3  vcn   inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the cascode bias has a zero state of its own
+XMK4  vnrc  inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; so has the mirror's NMOS cascode line
+XMK6  vnr   inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink gate line, tens of pF on a 10 nA diode
 
 * kick inverter
 XMI1  kick  run   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=2   ad=0.29   as=0.29   pd=2.58 ps=2.58 ; threshold near vdd / 2 against the weaker pfet
 XMI2  kick  run   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* injector gate, driven to vdd so that supply ripple cannot open the injectors
+XMI3  inj   kick  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI4  inj   kick  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * injector on the DAC gate
 XMK5  vps   kick  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 5 pF that the 5 nA sum would slew in 700 us
@@ -47,6 +52,7 @@ Cw_up    up    vss 1f
 Cw_upc   upc   vss 1f
 Cw_pd    pd    vss 1f
 Cw_kick  kick  vss 2f
+Cw_inj   inj   vss 2f
 Cw_x     x1    vss 1f
 
 .ends nanobias_startup

@@ -8,6 +8,7 @@ from nanobias.meter import CAP_RAMP, CAP_RELEASE, PRECHARGE, SETTLE, STEP, SWING
 from nanobias.trim import bench_command, describe, trim_replica
 
 UNIT = 10e-9
+SINK_SETTLE = 4e-3
 K_CODES = range(1, 16)
 
 
@@ -33,12 +34,16 @@ def ontime_bench(corner, top=TOP, settle=SETTLE):
 
     farads = capacitance(bench, result.code, corner.temp, corner.vdd)
     lines.append(f"# on-time capacitor {1e12 * farads:.4f} pF at {corner.name}")
+    # The sink's gate line carries about 60 pF of unit gates on a 10 nA diode
+    # and settles about 2 ms after power-up, so the ramps start later than the
+    # trim reads.
+    bench.settle = SINK_SETTLE
     times = {}
     for k in K_CODES:
         expected = farads * SWING / (k * UNIT)
         run = bench.run(result.code, temp=corner.temp, vdd=corner.vdd, k=k, mode="ontime",
-                        stop=settle + 2 * expected + 5e-6, step=min(STEP, expected / 20))
-        times[k] = run.falling("ton", PRECHARGE - SWING, settle) - settle
+                        stop=SINK_SETTLE + 2 * expected + 5e-6, step=min(STEP, expected / 20))
+        times[k] = run.falling("ton", PRECHARGE - SWING, SINK_SETTLE) - SINK_SETTLE
         lines.append(f"# k = {k}: {1e6 * times[k]:.4f} us against {1e6 * expected:.4f} us")
         lines.append(f"error_pct = {100 * (times[k] / expected - 1):.3f}")
     for k in K_CODES[:-1]:
