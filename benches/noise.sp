@@ -125,10 +125,10 @@ RnoiseC29  x1.xcore.rc29    0                {huge} temp={hot}
 .nodeset v(x1.vpc)={set_vpc}
 .nodeset v(x1.vctat)={set_vctat}
 .nodeset v(x1.vcn)={set_vcn}
-.nodeset v(x1.xcore.vcp)={set_vcp}
+.nodeset v(x1.vcp)={set_vcp}
 .nodeset v(x1.xcore.va)={set_va}
 .nodeset v(x1.xcore.r2)={set_r2}
-.nodeset v(x1.xcore.vps)={set_vps}
+.nodeset v(x1.vps)={set_vps}
 .nodeset v(x1.itrim)={set_itrim}
 .nodeset v(x1.xmirror.vp)={set_vp}
 .nodeset v(x1.vnrc)={set_vnrc}
@@ -142,7 +142,7 @@ let ptat = 0
 let ctat = 0
 let current = vector(4) * 0
 
-save v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) v(x1.vn1) v(x1.vpp) v(x1.vpc) v(x1.vctat) v(x1.vcn) v(x1.xcore.vcp) v(x1.xcore.va) v(x1.xcore.r2) v(x1.xcore.vps) v(x1.itrim) v(x1.xmirror.vp) v(x1.vnrc) v(x1.vnr) v(x1.xstartup.run)
+save v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) v(x1.vn1) v(x1.vpp) v(x1.vpc) v(x1.vctat) v(x1.vcn) v(x1.vcp) v(x1.xcore.va) v(x1.xcore.r2) v(x1.vps) v(x1.itrim) v(x1.xmirror.vp) v(x1.vnrc) v(x1.vnr) v(x1.xstartup.run)
 tran 10u 2.5m
 
 let last = length(time) - 1
@@ -193,13 +193,13 @@ let value = v(x1.vctat)[last]
 alterparam set_vctat = $&value
 let value = v(x1.vcn)[last]
 alterparam set_vcn = $&value
-let value = v(x1.xcore.vcp)[last]
+let value = v(x1.vcp)[last]
 alterparam set_vcp = $&value
 let value = v(x1.xcore.va)[last]
 alterparam set_va = $&value
 let value = v(x1.xcore.r2)[last]
 alterparam set_r2 = $&value
-let value = v(x1.xcore.vps)[last]
+let value = v(x1.vps)[last]
 alterparam set_vps = $&value
 let value = v(x1.itrim)[last]
 alterparam set_itrim = $&value

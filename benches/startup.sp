@@ -86,7 +86,7 @@ foreach case 1 2 3
   end
   reset
   save i(vm0) i(vm1) i(vm2) i(vm3) v(supply) v(x1.xcore.r2)
-  tran 10u $stop
+  tran 1u $stop 0 2u
 
   let last = length(time) - 1
   let ok = 0

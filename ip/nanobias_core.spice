@@ -85,8 +85,8 @@ XMKC     va     kick    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1    a
 XMB1     vcn    vpp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=16   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; half a PTAT branch, 3 nA
 XMB2     vcn    vcn     vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; regular VT, vcn near VGS1 + 0.2 V
 XMB3     vcp    vn1     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; half of M1, 3 nA
-XMB4A    vcp    vcp     mb4    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; 40 um stack, 50x the mirror density, vcp near vdd - 1 V
-XMB4B    mb4    vcp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMB4A    vcp    vcp     mb4    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58   ; 40 um stack, 40x the mirror density, vcp near vdd - 1 V; w=0.42 at l=20 stops ngspice at ss
+XMB4B    mb4    vcp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 *------------------------------------------------------------------------------
 * Sum, 3.3 nA PTAT plus 1.7 nA CTAT into the DAC diode
@@ -95,7 +95,34 @@ XMSP     sps    vn1     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2.1   l=8    a
 XMSPC    vps    vcn     sps    vss  sky130_fd_pr__nfet_01v8_lvt w=2.1   l=2    ad=0.609  as=0.609  pd=4.78   ps=4.78   ; 0.525 of MC1
 XMSC     scs    va      vss    vss  sky130_fd_pr__nfet_01v8_lvt w=6.4   l=4    ad=1.856  as=1.856  pd=13.38  ps=13.38  ; 0.4 of M3, flat sum at 66 % PTAT
 XMSCC    vps    vcn     scs    vss  sky130_fd_pr__nfet_01v8_lvt w=1.6   l=2    ad=0.464  as=0.464  pd=3.78   ps=3.78   ; 0.4 of MC3
-XMSDC    vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=14    l=2    ad=4.06   as=4.06   pd=28.58  ps=28.58  ; cascode, 0.5 um a unit as every DAC cascode
+XMSDC_0  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58   ; one cascode unit per diode unit, so every unit sees the same VSD
+XMSDC_1  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_2  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_3  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_4  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_5  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_6  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_7  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_8  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_9  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_10 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_11 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_12 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_13 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_14 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_15 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_16 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_17 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_18 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_19 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_20 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_21 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_22 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_23 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_24 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_25 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_26 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMSDC_27 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMSD0    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode unit, 28 x 0.167 nA
 XMSD1    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMSD2    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -174,11 +201,55 @@ XMF41    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    a
 XMF42    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMF43    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMF44    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMFC     itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=22.5  l=2    ad=6.525  as=6.525  pd=45.58  ps=45.58  ; cascode, 0.5 um a unit
+XMFC_0   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58   ; one cascode unit per DAC unit
+XMFC_1   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_2   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_3   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_4   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_5   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_6   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_7   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_8   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_9   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_10  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_11  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_12  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_13  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_14  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_15  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_16  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_17  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_18  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_19  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_20  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_21  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_22  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_23  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_24  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_25  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_26  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_27  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_28  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_29  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_30  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_31  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_32  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_33  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_34  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_35  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_36  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_37  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_38  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_39  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_40  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_41  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_42  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_43  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMFC_44  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * Bit 0, 1 unit
 XMD0_0   g0     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMDC0    h0     vcp     g0     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58   ; cascode at minimum width
+XMDC0_0  h0     vcp     g0     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMT0     h0     trim0   itrim  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to itrim
 XMX0     h0     trimb0  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to vss
 XMIP0    trimb0 trim0   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -187,7 +258,8 @@ XMIN0    trimb0 trim0   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  a
 * Bit 1, 2 units
 XMD1_0   g1     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD1_1   g1     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMDC1    h1     vcp     g1     vdd  sky130_fd_pr__pfet_01v8     w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; cascode, 0.5 um a unit
+XMDC1_0  h1     vcp     g1     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC1_1  h1     vcp     g1     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMT1     h1     trim1   itrim  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to itrim
 XMX1     h1     trimb1  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to vss
 XMIP1    trimb1 trim1   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -198,7 +270,10 @@ XMD2_0   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    a
 XMD2_1   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD2_2   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD2_3   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMDC2    h2     vcp     g2     vdd  sky130_fd_pr__pfet_01v8     w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cascode, 0.5 um a unit
+XMDC2_0  h2     vcp     g2     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC2_1  h2     vcp     g2     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC2_2  h2     vcp     g2     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC2_3  h2     vcp     g2     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMT2     h2     trim2   itrim  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to itrim
 XMX2     h2     trimb2  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to vss
 XMIP2    trimb2 trim2   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -213,7 +288,14 @@ XMD3_4   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    a
 XMD3_5   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD3_6   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD3_7   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMDC3    h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; cascode, 0.5 um a unit
+XMDC3_0  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC3_1  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC3_2  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC3_3  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC3_4  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC3_5  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC3_6  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC3_7  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMT3     h3     trim3   itrim  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to itrim
 XMX3     h3     trimb3  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to vss
 XMIP3    trimb3 trim3   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -236,7 +318,22 @@ XMD4_12  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    a
 XMD4_13  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD4_14  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD4_15  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMDC4    h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  ; cascode, 0.5 um a unit
+XMDC4_0  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_1  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_2  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_3  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_4  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_5  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_6  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_7  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_8  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_9  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_10 h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_11 h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_12 h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_13 h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_14 h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMDC4_15 h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMT4     h4     trim4   itrim  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to itrim
 XMX4     h4     trimb4  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to vss
 XMIP4    trimb4 trim4   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42

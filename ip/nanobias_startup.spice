@@ -13,18 +13,18 @@
 
 XCR   run   vss   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                             ; 32 fF, keeps run low against the inverter gates as vdd ramps
 
-* sense, starved pull-up, in units of w=1 l=16
-XMU1A upc   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; two units on the PTAT gate
-XMU1B upc   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMU2A up    vpc   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; two units on the CTAT gate
-XMU2B up    vpc   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
+* sense, starved pull-up, in units of w=2 l=16 (w=1 l=16 has a negative Pclm at ss)
+XMU1A upc   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=2    l=16  ad=0.58   as=0.58   pd=4.58 ps=4.58 ; two units on the PTAT gate
+XMU1B upc   vpp   up    vdd sky130_fd_pr__pfet_01v8 w=2    l=16  ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMU2A up    vpc   vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=16  ad=0.58   as=0.58   pd=4.58 ps=4.58 ; two units on the CTAT gate
+XMU2B up    vpc   vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=16  ad=0.58   as=0.58   pd=4.58 ps=4.58
 XMU3  run   vcp   upc   vdd sky130_fd_pr__pfet_01v8 w=2    l=2   ad=0.58   as=0.58   pd=4.58 ps=4.58 ; cascode as in the loops, so a cascode line at vdd reads as no current
 
 * sense, PTAT pull-down
-XMX1A pd    vpp   x1    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58 ; stack of four units, a quarter unit, sets the 0.125 ratio
-XMX1B x1    vpp   x2    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMX1C x2    vpp   x3    vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMX1D x3    vpp   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMX1A pd    vpp   x1    vdd sky130_fd_pr__pfet_01v8 w=2    l=16  ad=0.58   as=0.58   pd=4.58 ps=4.58 ; stack of four units, a quarter unit, sets the 0.125 ratio
+XMX1B x1    vpp   x2    vdd sky130_fd_pr__pfet_01v8 w=2    l=16  ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMX1C x2    vpp   x3    vdd sky130_fd_pr__pfet_01v8 w=2    l=16  ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMX1D x3    vpp   vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=16  ad=0.58   as=0.58   pd=4.58 ps=4.58
 XMX2  pd    pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMX3  run   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1:1
 

@@ -16,7 +16,6 @@ PROCESS_LIMITS = {
 
 
 SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
 set num_threads=1
 """
 
