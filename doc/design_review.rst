@@ -38,11 +38,12 @@ The first review found ten faults, R1 to R10.
      - Decapped gates slew on 4 nA branches, so start-up exceeds 500 us at
        ss, 0 C.
      - serious
-     - The start-up kicks vn1, vctat and vcn and holds the kick until both
-       loops conduct. The PMOS gates are slewed by the kicked loops, whose
-       currents are bounded by their resistors.
-     - startup bench, both ramps, every output, and a run from .ic with the
-       cascode gates at their rails.
+     - The start-up kicks vn1, vctat, vcn, vnrc and vnr up and vps down,
+       and shorts RP and RC while it kicks, so the decapped PMOS gates slew
+       on microamps. It releases when the CTAT current exceeds 0.125 of the
+       PTAT current and the loops' cascode line conducts.
+     - startup bench: ramps of 10 us and 1 ms and a run with the supply up
+       and vcp at vdd, vcn, vpp, vpc, vn1 and vctat at vss, every output.
    * - R3
      - ngspice drops res_xhigh_po's temperature coefficient, hiding a
        silicon drift.
@@ -76,8 +77,11 @@ The first review found ten faults, R1 to R10.
      - serious
      - Operating point from a settled transient, checked within 1 %;
        4kT/R added for every segment.
-     - loop and noise benches, and tests/cases/loop_zero_state.sp, which
-       must fail.
+     - loop and noise benches, which fail unless both loop currents at the
+       .op match the transient's within 1 %. tests/cases/loop_zero_state.sp
+       is a listed miss: with the start-up's injectors in the circuit the
+       zero state is no DC solution, so the .op from those nodesets still
+       reaches the true point and the case passes.
    * - R8
      - Three figure names did not match the lock.
      - minor
@@ -130,7 +134,8 @@ The second review found four more cases, numbered here S1 to S4.
        also fed the 20 nA outputs.
      - serious
      - The sink has its own decoupled NMOS reference, fed by a 10 nA PMOS
-       source of the mirror.
+       source of the mirror. Its gate line carries about 60 pF of sink
+       units and settles about 2 ms after power-up (design notes 14).
      - Pending: a bench that steps k between 0 and 15 and checks the
        outputs and the next on-time.
    * - S4
@@ -138,5 +143,6 @@ The second review found four more cases, numbered here S1 to S4.
        does not remove the mismatch of the NMOS copy, PMOS reference,
        replica and sink legs.
      - serious
-     - Sink units sized near 0.3 % sigma.
+     - Sink units of 480 um2, near 0.31 % sigma computed from gm/ID. No
+       mismatch term is budgeted yet.
      - Pending: the ontime bench on the 20 fixed seeds at typical.
