@@ -12,7 +12,8 @@ all: trim
 
 # whole circuit through the production trim at typical
 trim:
-	$(PYTHON) -m nanobias.trim --local
+	signoff sim signoff/nanobias.toml trim --corner tt --samples 0
+	@cat build/signoff/nanobias.sim.trim/spec/trim/tt/command.log
 
 check: test signoff
 

@@ -59,9 +59,33 @@ acceptance rejects the part, and no code is written.
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+The measured characteristics, at typical and as the worst over the three
+corners, are tabulated in section 1 of the README, with the run that made
+them. All come from the schematic with estimated wire loads. None comes from
+an extracted layout, because the core is not drawn yet.
 
 5. Offset and spread
 ====================
 
-SPREAD
+The table below gives the replica's untrimmed mid-code error, taken from the
+line through codes 8 and 24, and the errors of the four outputs at 0.2 V and
+at VDD - 0.9 V after trim. It was made by ``python3 -m nanobias.report`` from
+the trim bench's logs of the sign-off run that CI made for the README's
+table, on the schematic.
+
+======================= ================ ================= ======== ============== =============== ===============
+runs                    untrimmed mean % untrimmed sigma % codes    trimmed mean % trimmed sigma % trimmed worst %
+======================= ================ ================= ======== ============== =============== ===============
+ff, 27 C, 1.7 V         +14.90           0.00              8 to 8   +0.68          0.00            +0.68
+20 mismatch samples, tt -2.06            4.41              11 to 21 +0.30          0.53            +1.48
+ss, 27 C, 1.7 V         -14.91           0.00              26 to 26 -0.16          0.00            -0.16
+tt, 27 C, 1.7 V         -2.31            0.00              17 to 17 +0.12          0.00            +0.12
+======================= ================ ================= ======== ============== =============== ===============
+
+The two plots below were drawn by ``python3 -m nanobias.plots`` from the same
+run. The first gives every DAC step at the three corners, the second the
+mismatch samples before and after trim.
+
+.. image:: dac_steps.png
+
+.. image:: trim_spread.png
