@@ -92,12 +92,16 @@ The first review found ten faults, R1 to R10.
        the ramp.
      - minor
      - Source-side switches, the 0.3 V end held by an error term.
-     - ontime bench, ton at 0.3 V against 0.55 V.
+     - The block bench benches/blocks/ontime_tb.sp gives -0.07 % to
+       -0.11 % between 0.3 V and 0.55 V at k = 15. The sweep inside the
+       ontime bench is pending.
    * - R10
      - Drain junctions add 10 to 30 fF to the 2 pF on-time capacitor.
      - minor
      - At most 10 fF from the sink, C taken as the capacitor alone.
-     - ontime bench prints the measured capacitance.
+     - The ontime bench prints the capacitor's own value at each corner.
+       The sink's capacitance on ton, 50 fF to 71 fF in the block bench,
+       misses the 10 fF budget and is pending.
 
 2. Second review
 ================
