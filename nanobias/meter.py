@@ -337,9 +337,9 @@ class Bench:
         session.command("delete all")
         ammeters = (*AMMETERS.values(), "vpre")
         session.command("save " + " ".join(f"{ammeter}#branch" for ammeter in ammeters) + " ton")
-        # Every run starts from power-up with all nodes at 0 V (uic). A Newton
-        # solve at t = 0 can send res_xhigh_po's behavioural expression out of
-        # range in some mismatch samples, and there is nothing to solve there.
+        # Start from 0 V node voltages (uic) rather than an operating point,
+        # because the Newton solve at t = 0 sent res_xhigh_po's behavioural
+        # expression out of range in mismatch sample 18 at tt.
         printed = session.command(f"tran {step:.6g} {stop:.12g} 0 {step:.6g} uic")
         analysed = [float(match[1]) for line in printed if (match := re.search(r"analysis at TEMP = (\S+)", line))]
         if not analysed or abs(analysed[-1] - temp) > 1e-6:
