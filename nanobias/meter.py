@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from nanobias import tempco
 from nanobias.kit import ROOT
 
 CODES = range(32)
@@ -304,9 +305,15 @@ class Bench:
         for path in files:
             if not Path(path).is_file():
                 raise MeterError(f"{path} is missing")
+        # The restored resistor goes first, so that its fixed-width cells
+        # take the place of the kit's.
+        try:
+            restored = tempco.write(folder / "res_xhigh_po_tc.spice")
+        except tempco.TempcoError as error:
+            raise MeterError(f"no resistor copy with its temperature coefficient: {error}") from None
         deck = folder / f"{name}.sp"
         deck.write_text(f"* {name} bench at {corner.name}\n"
-                        + "".join(f".include {Path(path).resolve()}\n" for path in files) + ".end\n")
+                        + "".join(f".include {Path(path).resolve()}\n" for path in (restored, *files)) + ".end\n")
         self.session = Ngspice(deck, folder / f"{name}.log")
 
     def run(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", stop=None, step=STEP):
