@@ -12,6 +12,8 @@ PROCESS_LIMITS = {
     "tt": ("nom", "nom"),
     "ss": ("high", "high"),
     "ff": ("low", "low"),
+    "sf": ("nom", "nom"),
+    "fs": ("nom", "nom"),
 }
 
 
@@ -30,11 +32,19 @@ def kit_path():
     return path
 
 
-def header(process="tt", temp=27.0, vdd=1.7, seed=None):
-    """Model includes for one corner, in the order that sign-off uses."""
+def header(process="tt", temp=27.0, vdd=1.7, seed=None, res=None, cap=None):
+    """Model includes for one corner, in the order that sign-off uses.
+
+    res and cap ('nom', 'high' or 'low') default to the process corner's own,
+    and are given apart for the crossed corners.
+    """
     if process not in PROCESS_LIMITS:
         raise ValueError(f"unknown process corner {process!r}")
-    res, cap = PROCESS_LIMITS[process]
+    res = res or PROCESS_LIMITS[process][0]
+    cap = cap or PROCESS_LIMITS[process][1]
+    for value in (res, cap):
+        if value not in ("nom", "high", "low"):
+            raise ValueError(f"unknown resistor or capacitor corner {value!r}")
     base = kit_path()
     rescap = {"nom": "typical", "high": "high", "low": "low"}
     mismatch = 0 if seed is None else 1
@@ -92,6 +102,10 @@ def main():
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--vdd", type=float, default=1.7)
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--res", choices=("nom", "high", "low"))
+    parser.add_argument("--cap", choices=("nom", "high", "low"))
+    parser.add_argument("--tempco", action="store_true",
+                        help="include the resistor copy with its temperature coefficient first")
     parser.add_argument("--folder")
     args = parser.parse_args()
 
@@ -99,8 +113,13 @@ def main():
     title, body = deck.read_text().split("\n", 1)
     cells = "".join(f".include {path}\n" for path in leaf_cells())
     body = body.replace("$ROOT", str(ROOT))
-    text = title + "\n" + header(args.process, args.temp, args.vdd, args.seed) + cells + body
-    folder = args.folder or ROOT / "build" / "runs" / f"{deck.stem}_{args.process}_{args.temp:g}_{args.vdd:g}"
+    folder = Path(args.folder or ROOT / "build" / "runs" / f"{deck.stem}_{args.process}_{args.temp:g}_{args.vdd:g}")
+    restored = ""
+    if args.tempco:
+        from nanobias import tempco
+        restored = f".include {tempco.write(folder / 'res_xhigh_po_tc.spice')}\n"
+    text = (title + "\n" + restored + header(args.process, args.temp, args.vdd, args.seed, args.res, args.cap)
+            + cells + body)
     print(run_ngspice(text, folder))
 
 
