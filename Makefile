@@ -4,6 +4,7 @@
 #------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+TIME    ?= /usr/bin/time
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all trim check test signoff gmid clean
@@ -20,12 +21,11 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; SIGNOFF FAIL stops the build
+# every configuration, whole, with its wall and CPU time; SIGNOFF FAIL stops the build
 signoff:
 	@for config in $(CONFIGS); do \
-	    start=$$(date +%s); \
-	    signoff run $$config || exit 1; \
-	    echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	    $(TIME) -f "time of signoff run $$config: %e s wall, %U s user, %S s system" \
+	        signoff run $$config || exit 1; \
 	done
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -5,7 +5,8 @@
 *------------------------------------------------------------------------------
 * The deck that includes this file supplies the models, .param vdd, the leaf
 * cells and the nanobias top level. The command benches set every parameter
-* below with alterparam before each run.
+* below with alterparam before each power-up, and alter the DC sources during
+* a powered run.
 
 *------------------------------------------------------------------------------
 * Parameters
@@ -18,7 +19,7 @@
 .param release=1.5m
 .param precharge=0.8   swing=0.5
 
-.param ramp=10u    tcode=11u   edge=2n     cramp=10u
+.param ramp=10u    edge=2n     cramp=10u
 
 *------------------------------------------------------------------------------
 * Device under test
@@ -34,29 +35,54 @@ Rsupply  supply    vdd  10
 *------------------------------------------------------------------------------
 * Code pins
 *------------------------------------------------------------------------------
-* Every pin stays low while the supply ramps and takes its level in one
-* edge at tcode, so no input is driven above the rising supply.
-Vtrim0   trim0_in  0  PWL(0 0 {tcode} 0 {tcode+edge} {trim0*vdd})
-Vtrim1   trim1_in  0  PWL(0 0 {tcode} 0 {tcode+edge} {trim1*vdd})
-Vtrim2   trim2_in  0  PWL(0 0 {tcode} 0 {tcode+edge} {trim2*vdd})
-Vtrim3   trim3_in  0  PWL(0 0 {tcode} 0 {tcode+edge} {trim3*vdd})
-Vtrim4   trim4_in  0  PWL(0 0 {tcode} 0 {tcode+edge} {trim4*vdd})
-Vk0      k0_in     0  PWL(0 0 {tcode} 0 {tcode+edge} {k0*vdd})
-Vk1      k1_in     0  PWL(0 0 {tcode} 0 {tcode+edge} {k1*vdd})
-Vk2      k2_in     0  PWL(0 0 {tcode} 0 {tcode+edge} {k2*vdd})
-Vk3      k3_in     0  PWL(0 0 {tcode} 0 {tcode+edge} {k3*vdd})
-Vrep_en  rep_en_in 0  PWL(0 0 {tcode} 0 {tcode+edge} {rep_en*vdd})
+* Each pin follows the supply ramp at its set level (0 or 1), so no input is
+* driven above the rising supply. A bench changes a trim or rep_en level
+* during a run with alter on the set source's DC value, and programs the k
+* levels before a run by altering their PWL. The driver's 1 kOhm and the
+* probe's 1 pF give edges of about 2 ns.
+Vset_trim0  set_trim0   0  {trim0}
+Vset_trim1  set_trim1   0  {trim1}
+Vset_trim2  set_trim2   0  {trim2}
+Vset_trim3  set_trim3   0  {trim3}
+Vset_trim4  set_trim4   0  {trim4}
+Vset_k0     set_k0      0  PWL(0 {k0} 1 {k0})
+Vset_k1     set_k1      0  PWL(0 {k1} 1 {k1})
+Vset_k2     set_k2      0  PWL(0 {k2} 1 {k2})
+Vset_k3     set_k3      0  PWL(0 {k3} 1 {k3})
+Vset_rep_en set_rep_en  0  {rep_en}
 
-Rtrim0   trim0_in  trim0   1k
-Rtrim1   trim1_in  trim1   1k
-Rtrim2   trim2_in  trim2   1k
-Rtrim3   trim3_in  trim3   1k
-Rtrim4   trim4_in  trim4   1k
-Rk0      k0_in     k0      1k
-Rk1      k1_in     k1      1k
-Rk2      k2_in     k2      1k
-Rk3      k3_in     k3      1k
-Rrep_en  rep_en_in rep_en  1k
+Btrim0     trim0_in     0  V={v(set_trim0)*v(supply)}
+Btrim1     trim1_in     0  V={v(set_trim1)*v(supply)}
+Btrim2     trim2_in     0  V={v(set_trim2)*v(supply)}
+Btrim3     trim3_in     0  V={v(set_trim3)*v(supply)}
+Btrim4     trim4_in     0  V={v(set_trim4)*v(supply)}
+Bk0        k0_in        0  V={v(set_k0)*v(supply)}
+Bk1        k1_in        0  V={v(set_k1)*v(supply)}
+Bk2        k2_in        0  V={v(set_k2)*v(supply)}
+Bk3        k3_in        0  V={v(set_k3)*v(supply)}
+Brep_en    rep_en_in    0  V={v(set_rep_en)*v(supply)}
+
+Rtrim0     trim0_in     trim0   1k
+Rtrim1     trim1_in     trim1   1k
+Rtrim2     trim2_in     trim2   1k
+Rtrim3     trim3_in     trim3   1k
+Rtrim4     trim4_in     trim4   1k
+Rk0        k0_in        k0      1k
+Rk1        k1_in        k1      1k
+Rk2        k2_in        k2      1k
+Rk3        k3_in        k3      1k
+Rrep_en    rep_en_in    rep_en  1k
+
+Ctrim0     trim0     0  1p
+Ctrim1     trim1     0  1p
+Ctrim2     trim2     0  1p
+Ctrim3     trim3     0  1p
+Ctrim4     trim4     0  1p
+Ck0        k0        0  1p
+Ck1        k1        0  1p
+Ck2        k2        0  1p
+Ck3        k3        0  1p
+Crep_en    rep_en    0  1p
 
 *------------------------------------------------------------------------------
 * Output ammeters
@@ -71,9 +97,12 @@ Vrep     rep       0  {vrep}
 * On-time node
 *------------------------------------------------------------------------------
 * ontime=0 holds ton at 0.55 V. ontime=1 puts the capacitor on ton, charged
-* to the precharge level until the source lets go at release. capmeter=1
-* leaves ton held and ramps the capacitor alone down by swing from release
-* on, so that its charge gives its value at the corner.
+* to the precharge level until the source lets go at release, or at each
+* release that a bench programs into the PWL of Vpre_on and Vpre_more (two
+* sources, because libngspice cuts a command at about 1000 characters).
+* capmeter=1 leaves ton
+* held and ramps the capacitor alone down by swing from release on, so that
+* its charge gives its value at the corner.
 Shold    ton       hold      hold_on  0  fixture_switch
 Vhold    hold      0  0.55
 Vhold_on hold_on   0  {1-ontime}
@@ -82,7 +111,8 @@ Scap     ton       cap_top   cap_on   0  fixture_switch
 Vcap_on  cap_on    0  {ontime}
 
 Spre     cap_top   pre       pre_on   0  fixture_switch
-Vpre_on  pre_on    0  PWL(0 1 {release} 1 {release+edge} {capmeter})
+Vpre_on  pre_on    pre_more  PWL(0 1 {release} 1 {release+edge} {capmeter})
+Vpre_more pre_more 0  PWL(0 0 1 0)
 Vpre     pre       0  PWL(0 {precharge} {release} {precharge} {release+cramp} {precharge-swing*capmeter})
 
 Xcap     cap_top   0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47     ; 2.00 pF at typical

@@ -5,7 +5,7 @@
 import sys
 
 from nanobias.meter import OUTPUTS, SETTLE, TOP, Bench
-from nanobias.trim import TRIM_TEMP, TRIM_VDD, bench_command, describe, trim_replica
+from nanobias.trim import TRIM_TEMP, TRIM_VDD, bench_command, describe, read_outputs, trim_replica
 
 TEMPS = (0.0, 70.0)
 
@@ -13,13 +13,14 @@ TEMPS = (0.0, 70.0)
 def drift_bench(corner, top=TOP, settle=SETTLE):
     """Trim at 27 C and 1.7 V, then read every output at 0 C and 70 C against 27 C."""
     bench = Bench(corner, "drift", top, settle)
-    result = trim_replica(bench)
+    result, powered = trim_replica(bench)
     lines = [f"# {bench.corner}"] + describe(result)
 
-    reference = bench.run(result.code, temp=TRIM_TEMP, vdd=TRIM_VDD)
-    base = {output: reference.mean(output) for output in OUTPUTS}
+    # One power-up for each temperature, because ngspice cannot change the
+    # temperature inside a transient.
+    base = read_outputs(powered, result.code)
     for temp in TEMPS:
-        run = bench.run(result.code, temp=temp, vdd=TRIM_VDD)
+        run = bench.power_up(result.code, temp=temp, vdd=TRIM_VDD).last
         for output in OUTPUTS:
             current = run.mean(output)
             lines.append(f"# {output} at {temp:g} C reads {1e9 * current:.4f} nA, "

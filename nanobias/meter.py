@@ -25,6 +25,10 @@ LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 OUTPUTS = ("out0", "out1", "out2", "out3")
 AMMETERS = {"out0": "vout0", "out1": "vout1", "out2": "vout2", "out3": "vout3", "rep": "vrep"}
 SETTLE = 1.5e-3
+LONGEST = 1.0
+# The replica settles with a time constant near 65 us after a code step at
+# tt, so 0.6 ms leaves it within 0.01 %.
+CODE_SETTLE = 0.6e-3
 WINDOW = 100e-6
 STEP = 1e-6
 HOLD = 0.5
@@ -139,6 +143,10 @@ _FAILURE = re.compile(r"\berror\b|abort|interrupted|no such command|too small|fa
                       r"could not|not found|unknown|undefined|aren't any", re.I)
 
 
+LONGEST_COMMAND = 1000
+_HALT = re.compile(r"^stderr (tran )?simulation interrupted$")
+
+
 class _Library:
     """The process's one copy of libngspice, with the text it has printed."""
 
@@ -194,8 +202,14 @@ class Ngspice:
         self.command("remcirc", check=False)
         self.command(f"source {deck}")
 
-    def command(self, text, check=True):
-        """Run one command and return what it printed; any error raises MeterError."""
+    def command(self, text, check=True, halts=False):
+        """Run one command and return what it printed; any error raises MeterError.
+
+        A command that halts at a breakpoint (halts=True) prints that the
+        simulation was interrupted, which is then no failure.
+        """
+        if len(text) > LONGEST_COMMAND:
+            raise MeterError(f"the command '{text[:60]} ...' is longer than libngspice takes")
         _Library.printed.clear()
         exits = len(_Library.exits)
         status = self.library.ngSpice_Command(text.encode())
@@ -205,7 +219,8 @@ class Ngspice:
         if not check:
             return printed
         failures = [line for line in printed
-                    if (line.startswith("stderr") or line.lower().startswith("stdout error")) and _FAILURE.search(line)]
+                    if (line.startswith("stderr") or line.lower().startswith("stdout error")) and _FAILURE.search(line)
+                    and not (halts and _HALT.search(line))]
         if status != 0 or failures or len(_Library.exits) > exits:
             reason = failures[0].removeprefix("stderr ").strip() if failures else f"status {status}"
             raise MeterError(f"ngspice failed on '{text}': {reason} (log {self.log.name})")
@@ -315,61 +330,155 @@ class Bench:
         deck.write_text(f"* {name} bench at {corner.name}\n"
                         + "".join(f".include {Path(path).resolve()}\n" for path in (restored, *files)) + ".end\n")
         self.session = Ngspice(deck, folder / f"{name}.log")
+        self.powered = None
 
-    def run(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", stop=None, step=STEP):
-        """One transient from power-up at one code, with every output held at volts.
+    def start(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", stop, step, halt=None,
+              programs=None):
+        """Set up one transient from power-up and run it to stop, or to a halt at time halt.
 
-        mode is 'hold' (ton at 0.55 V), 'ontime' (the capacitor on ton, let go
-        at the settle time) or 'capacitor' (the capacitor alone, ramped down).
+        programs maps a fixture source to the (time, value) points of its PWL
+        for this run.
         """
         if code not in CODES or k not in range(16):
             raise ValueError(f"code {code} or k {k} out of range")
-        stop = self.settle if stop is None else stop
         parameters = {f"trim{bit}": code >> bit & 1 for bit in range(5)}
         parameters |= {f"k{bit}": k >> bit & 1 for bit in range(4)}
         parameters |= {f"vout{index}": volts for index in range(4)}
         parameters |= {"rep_en": rep_en, "vrep": HOLD, "vdd": vdd,
                        "ontime": int(mode == "ontime"), "capmeter": int(mode == "capacitor"),
-                       "release": CAP_RELEASE if mode == "capacitor" else self.settle,
+                       "release": CAP_RELEASE if mode == "capacitor" else stop,
                        "precharge": PRECHARGE, "swing": SWING, "cramp": CAP_RAMP}
 
         session = self.session
+        self.powered = None
         session.command("destroy all")
         for name, value in parameters.items():
             session.command(f"alterparam {name}={value:.12g}")
         session.command("reset")
 
+        for source, points in (programs or {}).items():
+            values = " ".join(f"{time:.10g} {value:g}" for time, value in points)
+            session.command(f"alter @{source}[pwl] = [ {values} ]")
+
         # Set the temperature after the reset, because the reset restores the deck's .temp.
         session.command(f"option temp={temp:.12g}")
         session.command("delete all")
-        ammeters = (*AMMETERS.values(), "vpre")
-        session.command("save " + " ".join(f"{ammeter}#branch" for ammeter in ammeters) + " ton")
+        session.command("save " + " ".join(f"{ammeter}#branch" for ammeter in (*AMMETERS.values(), "vpre"))
+                        + " ton")
+        if halt is not None:
+            session.command(f"stop when time > {halt:.12g}")
+        return session.command(f"tran {step:.6g} {stop:.12g} 0 {step:.6g} uic", halts=halt is not None)
+
+    def waves(self, temp, start=0.0):
+        """Waveforms of the transient so far, from start on."""
+        session = self.session
+        time = session.vector("time")
+        waves = {ammeter: session.vector(f"{ammeter}#branch") for ammeter in (*AMMETERS.values(), "vpre")}
+        waves["ton"] = session.vector("ton")
+        keep = time >= start
+        if start > 0:
+            keep[max(np.flatnonzero(keep)[0] - 1, 0)] = True
+        return Run(time[keep], {name: wave[keep] for name, wave in waves.items()}, session.log.name)
+
+    def run(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", stop=None, step=STEP,
+            programs=None):
+        """One transient from power-up at one code, with every output held at volts.
+
+        mode is 'hold' (ton at 0.55 V), 'ontime' (the capacitor on ton, let go
+        at the stop time or as programmed) or 'capacitor' (the capacitor
+        alone, ramped down).
+        """
+        stop = self.settle if stop is None else stop
         # Start from 0 V node voltages (uic) rather than an operating point,
         # because the Newton solve at t = 0 sent res_xhigh_po's behavioural
         # expression out of range in mismatch sample 18 at tt.
-        printed = session.command(f"tran {step:.6g} {stop:.12g} 0 {step:.6g} uic")
-        analysed = [float(match[1]) for line in printed if (match := re.search(r"analysis at TEMP = (\S+)", line))]
-        if not analysed or abs(analysed[-1] - temp) > 1e-6:
-            raise MeterError(f"the run was not at {temp:g} C: {analysed} (log {session.log.name})")
+        printed = self.start(code, temp=temp, vdd=vdd, rep_en=rep_en, k=k, volts=volts, mode=mode,
+                             stop=stop, step=step, programs=programs)
+        check_temperature(printed, temp, self.session.log.name)
+        run = self.waves(temp)
+        if abs(run.time[-1] - stop) > 1e-6 * stop:
+            raise MeterError(f"the transient ended at {run.time[-1]:g} s, short of {stop:g} s (log {run.log})")
+        return run
 
-        time = session.vector("time")
-        if abs(time[-1] - stop) > 1e-6 * stop:
-            raise MeterError(f"the transient ended at {time[-1]:g} s, short of {stop:g} s (log {session.log.name})")
-        waves = {ammeter: session.vector(f"{ammeter}#branch") for ammeter in ammeters}
-        waves["ton"] = session.vector("ton")
-        return Run(time, waves, session.log.name)
+    def power_up(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", step=STEP):
+        """Power the part up at one temperature and keep it powered, as a tester does.
+
+        The transient halts at the settle time. Powered.set changes pins and
+        output voltages, and Powered.advance runs on from where the last
+        segment ended. Only one powered run lives in a bench at a time.
+        """
+        printed = self.start(code, temp=temp, vdd=vdd, rep_en=rep_en, k=k, volts=volts, mode=mode,
+                             stop=LONGEST, step=step, halt=self.settle)
+        check_temperature(printed, temp, self.session.log.name)
+        self.powered = Powered(self, temp, step)
+        self.powered.segment(0.0, self.settle)
+        return self.powered
 
     def close(self):
         self.session.close()
 
 
-class ReplicaMeter:
-    """The replica current read by ngspice, settled from power-up at one temperature and supply."""
+def check_temperature(printed, temp, log):
+    analysed = [float(match[1]) for line in printed if (match := re.search(r"analysis at TEMP = (\S+)", line))]
+    if not analysed or abs(analysed[-1] - temp) > 1e-6:
+        raise MeterError(f"the run was not at {temp:g} C: {analysed} (log {log})")
 
-    def __init__(self, bench, temp, vdd):
+
+class Powered:
+    """A transient halted between segments, with its pins and loads changed by alter."""
+
+    def __init__(self, bench, temp, step):
         self.bench = bench
         self.temp = temp
-        self.vdd = vdd
+        self.step = step
+        self.now = 0.0
+        self.last = None
+
+    def segment(self, start, end):
+        run = self.bench.waves(self.temp, start)
+        if run.time[-1] < end or run.time[-1] > end + 2 * self.step:
+            raise MeterError(f"the transient halted at {run.time[-1]:g} s, not at {end:g} s (log {run.log})")
+        self.now = float(run.time[-1])
+        self.last = run
+        return run
+
+    def set(self, *, code=None, rep_en=None, volts=None):
+        """Change trim pins, the replica's enable or the output voltages from now on."""
+        if self.bench.powered is not self:
+            raise MeterError("this powered run has been replaced by another run of its bench")
+        levels = {}
+        if code is not None:
+            if code not in CODES:
+                raise ValueError(f"code {code} out of range")
+            levels |= {f"trim{bit}": code >> bit & 1 for bit in range(5)}
+        if rep_en is not None:
+            levels["rep_en"] = int(bool(rep_en))
+        session = self.bench.session
+        for pin, level in levels.items():
+            session.command(f"alter vset_{pin} dc={level}")
+        if volts is not None:
+            for index in range(4):
+                session.command(f"alter vout{index} dc={volts:.12g}")
+
+    def advance(self, duration):
+        """Run on for duration and return that segment of the waveforms."""
+        if self.bench.powered is not self:
+            raise MeterError("this powered run has been replaced by another run of its bench")
+        start, end = self.now, self.now + duration
+        session = self.bench.session
+        session.command("delete all")
+        session.command(f"stop when time > {end:.12g}")
+        session.command("resume", halts=True)
+        return self.segment(start, end)
+
+
+class ReplicaMeter:
+    """The replica current read by ngspice in a powered run, settled after each change of code."""
+
+    def __init__(self, powered, settle=CODE_SETTLE):
+        self.powered = powered
+        self.settle = settle
 
     def read(self, code):
-        return self.bench.run(code, temp=self.temp, vdd=self.vdd, rep_en=1).mean("rep")
+        self.powered.set(code=code, rep_en=1)
+        return self.powered.advance(self.settle).mean("rep")

@@ -7,8 +7,8 @@ import math
 import sys
 from dataclasses import dataclass
 
-from nanobias.meter import (CODES, OUTPUTS, SETTLE, TOP, Bench, Corner, MeterError, ReplicaMeter,
-                            StreamMeter, TableMeter, check_reading)
+from nanobias.meter import (CODE_SETTLE, CODES, OUTPUTS, SETTLE, TOP, Bench, Corner, MeterError,
+                            ReplicaMeter, StreamMeter, TableMeter, check_reading)
 
 TARGET = 20e-9
 FIT_CODES = (8, 24)
@@ -108,19 +108,29 @@ def describe(result):
 # Command benches
 #------------------------------------------------------------------------------
 def trim_replica(bench, temp=TRIM_TEMP, vdd=TRIM_VDD):
-    """Trim a simulated part on its replica, with ngspice as the meter."""
-    return trim(ReplicaMeter(bench, temp, vdd))
+    """Trim a simulated part on its replica in one powered run, with ngspice as the meter.
+
+    Returns the result and the powered run, which holds the part at the
+    trim's temperature and supply for further readings.
+    """
+    powered = bench.power_up(FIT_CODES[0], temp=temp, vdd=vdd, rep_en=1)
+    return trim(ReplicaMeter(powered)), powered
+
+
+def read_outputs(powered, code, volts=None):
+    """Every output's mean current after the code, replica off, has settled."""
+    powered.set(code=code, rep_en=0, volts=volts)
+    run = powered.advance(CODE_SETTLE)
+    return {output: run.mean(output) for output in OUTPUTS}
 
 
 def trim_bench(corner, top=TOP, settle=SETTLE):
     """Trim at the corner's temperature and supply, then read every output at both ends of its range."""
     bench = Bench(corner, "trim", top, settle)
-    result = trim_replica(bench, corner.temp, corner.vdd)
+    result, powered = trim_replica(bench, corner.temp, corner.vdd)
     lines = [f"# {bench.corner}"] + describe(result)
     for volts in (LOW_END, corner.vdd - HEADROOM):
-        run = bench.run(result.code, temp=corner.temp, vdd=corner.vdd, volts=volts)
-        for output in OUTPUTS:
-            current = run.mean(output)
+        for output, current in read_outputs(powered, result.code, volts).items():
             lines.append(f"# {output} at {volts:.2f} V reads {1e9 * current:.4f} nA")
             lines.append(f"error_pct = {100 * (current / TARGET - 1):.3f}")
     bench.close()

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 # The project is not installed, so its root goes on the path
@@ -17,10 +18,10 @@ sys.path.insert(0, str(ROOT))
 
 from nanobias.drift import drift_bench
 from nanobias.kit import header
-from nanobias.meter import (Bench, Corner, MeterError, StreamMeter, TableMeter, check_reading,
-                            parse_reading)
-from nanobias.ontime import capacitance, ontime_bench
-from nanobias.trim import TARGET, TrimRejected, trim, trim_bench
+from nanobias.meter import (CODE_SETTLE, Bench, Corner, MeterError, ReplicaMeter, StreamMeter, TableMeter,
+                            check_reading, parse_reading)
+from nanobias.ontime import K_ORDER, capacitance, ontime_bench, program
+from nanobias.trim import TARGET, TrimRejected, read_outputs, trim, trim_bench
 
 CASES = ROOT / "tests" / "cases"
 STANDIN = CASES / "nanobias_standin.spice"
@@ -410,3 +411,74 @@ def test_failed_transient_fails(tmp_path):
     with pytest.raises(MeterError, match="ngspice failed"):
         bench.session.command("tran 1u 1m 2m")
     bench.close()
+
+
+#------------------------------------------------------------------------------
+# Powered runs
+#------------------------------------------------------------------------------
+def test_powered_run_follows_code_changes(tmp_path):
+    bench = Bench(corner(tmp_path), "powered", STANDIN, settle=300e-6)
+    powered = bench.power_up(0, temp=27.0, vdd=1.7, rep_en=1)
+    assert powered.now == pytest.approx(300e-6, abs=2e-6)
+    meter = ReplicaMeter(powered)
+    readings = {code: meter.read(code) for code in (31, 0, 8)}
+    assert powered.now == pytest.approx(300e-6 + 3 * CODE_SETTLE, abs=6e-6)
+    for code, current in readings.items():
+        assert current == pytest.approx(standin_current(code), rel=1e-4)
+    bench.close()
+
+
+def test_powered_run_reads_outputs_at_their_voltage(tmp_path):
+    bench = Bench(corner(tmp_path), "powered", STANDIN, settle=300e-6)
+    powered = bench.power_up(12, temp=27.0, vdd=1.7)
+    low, high = (read_outputs(powered, 12, volts) for volts in (0.2, 0.8))
+    assert low["out1"] == pytest.approx(standin_current(12, 1.004, 0.2), rel=1e-4)
+    assert high["out1"] == pytest.approx(standin_current(12, 1.004, 0.8), rel=1e-4)
+    bench.close()
+
+
+def test_replaced_powered_run_fails(tmp_path):
+    bench = Bench(corner(tmp_path), "powered", STANDIN, settle=100e-6)
+    first = bench.power_up(12, temp=27.0, vdd=1.7)
+    bench.run(12, temp=27.0, vdd=1.7, stop=50e-6)
+    with pytest.raises(MeterError, match="replaced"):
+        first.advance(10e-6)
+    bench.close()
+
+
+def test_overlong_command_fails(tmp_path):
+    bench = Bench(corner(tmp_path), "powered", STANDIN)
+    with pytest.raises(MeterError, match="longer than libngspice takes"):
+        bench.session.command("echo " + "x" * 1000)
+    bench.close()
+
+
+#------------------------------------------------------------------------------
+# Programmed on-times
+#------------------------------------------------------------------------------
+def level(points, time):
+    """Value of a PWL program at a time between its points."""
+    times, values = zip(*points)
+    return float(np.interp(time, times, values))
+
+
+def test_order_steps_across_the_whole_range_first():
+    assert K_ORDER[:3] == (1, 15, 1)
+    assert sorted(K_ORDER[1:]) == list(range(1, 16))
+
+
+def test_program_sets_each_k_before_its_release_and_holds_between_ramps():
+    farads, start = 2e-12, 1e-3
+    programs, releases, stop = program(farads, start)
+    assert set(programs) == {"vset_k0", "vset_k1", "vset_k2", "vset_k3", "vpre_on", "vpre_more"}
+    assert all(len(" ".join(f"{t:.10g} {v:g}" for t, v in points)) < 900 for points in programs.values())
+    held = lambda time: level(programs["vpre_on"], time) + level(programs["vpre_more"], time)
+    for k, release in releases.items():
+        code = sum(round(level(programs[f"vset_k{bit}"], release)) << bit for bit in range(4))
+        assert code == k
+        ramp = 1.5 * farads * 0.5 / (k * 10e-9)
+        assert held(release - 1e-9) == pytest.approx(1) and held(release + 2e-9) == pytest.approx(0)
+        assert held(release + ramp - 1e-9) == pytest.approx(0)
+        assert held(release + ramp + 3e-9) == pytest.approx(1)
+    assert releases[15] == pytest.approx(start + 2e-6 + 1e-9)
+    assert stop > max(releases.values()) + 1.5 * farads * 0.5 / (8 * 10e-9)

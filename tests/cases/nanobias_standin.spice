@@ -3,7 +3,7 @@
 * Ideal stand-in of the nanobias top level
 *------------------------------------------------------------------------------
 * The reference is unit x (45 + code) x (1 + slope x (T - 27 C)), settling with
-* a 50 us time constant once the supply passes 1.2 V. With unit = 0.35372 nA
+* a 20 us time constant once the supply passes 1.2 V. With unit = 0.35372 nA
 * the mid-code current is 1.07 x 20 nA, so code 12 is nearest 20 nA (+0.81 %)
 * and code 11 reads -0.96 %. Each output has its own gain and a conductance of
 * 0.5 % per V about 0.5 V. The sink draws k x reference / 2 from ton.
@@ -26,7 +26,7 @@ Benable  enable    vss  V={u(v(rep_en,vss)-0.5*v(vdd,vss))}
 *------------------------------------------------------------------------------
 Bnominal nominal   vss  V={unit*1e9*(45+v(code,vss))*(1+slope*(temper-27))*u(v(vdd,vss)-1.2)}
 Rsettle  nominal   ref  50k
-Csettle  ref       vss  1n
+Csettle  ref       vss  0.4n
 
 *------------------------------------------------------------------------------
 * Sources and sink
