@@ -8,6 +8,10 @@
 * below with alterparam before each power-up, and alter the DC sources during
 * a powered run.
 
+* Gear integration, because the trapezoidal rule rings on the output nodes
+* after a change of pins or output voltage in a powered run.
+.option method=gear
+
 *------------------------------------------------------------------------------
 * Parameters
 *------------------------------------------------------------------------------
