@@ -311,12 +311,13 @@ class Run:
 class Bench:
     """The fixture around a nanobias top level in one ngspice session."""
 
-    def __init__(self, corner, name, top=TOP, settle=SETTLE):
+    def __init__(self, corner, name, top=TOP, settle=SETTLE, cells=()):
+        """cells are schematics of leaf cells that the netlist lacks, included after it."""
         self.corner = corner
         self.settle = settle
         folder = Path(corner.folder)
         folder.mkdir(parents=True, exist_ok=True)
-        files = (corner.header, corner.netlist, Path(top), FIXTURE)
+        files = (corner.header, corner.netlist, *cells, Path(top), FIXTURE)
         for path in files:
             if not Path(path).is_file():
                 raise MeterError(f"{path} is missing")
