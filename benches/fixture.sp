@@ -19,11 +19,11 @@
 .param k0=0        k1=0        k2=0        k3=0
 .param rep_en=1
 .param vout0=0.5   vout1=0.5   vout2=0.5   vout3=0.5   vrep=0.5
-.param ontime=0    capmeter=0
+.param ontime=0
 .param release=1.5m
-.param precharge=0.8   swing=0.5
+.param precharge=0.8
 
-.param ramp=10u    edge=2n     cramp=10u
+.param ramp=10u    edge=2n
 
 *------------------------------------------------------------------------------
 * Device under test
@@ -101,23 +101,21 @@ Vrep     rep       0  {vrep}
 * On-time node
 *------------------------------------------------------------------------------
 * ontime=0 holds ton at 0.55 V. ontime=1 puts the capacitor on ton, charged
-* to the precharge level until the source lets go at release, or at each
-* release that a bench programs into the PWL of Vpre_on and Vpre_more (two
-* sources, because libngspice cuts a command at about 1000 characters).
-* capmeter=1 leaves ton
-* held and ramps the capacitor alone down by swing from release on, so that
-* its charge gives its value at the corner.
+* to the precharge level until the source lets go at release. A bench can
+* program the PWL of every source below for a sequence of ramps and
+* measurements in one run. The release takes two sources in series, because
+* libngspice cuts a command at about 1000 characters.
 Shold    ton       hold      hold_on  0  fixture_switch
 Vhold    hold      0  0.55
-Vhold_on hold_on   0  {1-ontime}
+Vhold_on hold_on   0  PWL(0 {1-ontime} 1 {1-ontime})
 
 Scap     ton       cap_top   cap_on   0  fixture_switch
-Vcap_on  cap_on    0  {ontime}
+Vcap_on  cap_on    0  PWL(0 {ontime} 1 {ontime})
 
 Spre     cap_top   pre       pre_on   0  fixture_switch
-Vpre_on  pre_on    pre_more  PWL(0 1 {release} 1 {release+edge} {capmeter})
+Vpre_on  pre_on    pre_more  PWL(0 1 {release} 1 {release+edge} 0)
 Vpre_more pre_more 0  PWL(0 0 1 0)
-Vpre     pre       0  PWL(0 {precharge} {release} {precharge} {release+cramp} {precharge-swing*capmeter})
+Vpre     pre       0  PWL(0 {precharge} 1 {precharge})
 
 Xcap     cap_top   0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47     ; 2.00 pF at typical
 

@@ -35,8 +35,6 @@ HOLD = 0.5
 
 PRECHARGE = 0.8
 SWING = 0.5
-CAP_RELEASE = 2e-6
-CAP_RAMP = 10e-6
 
 
 class MeterError(RuntimeError):
@@ -346,9 +344,7 @@ class Bench:
         parameters |= {f"k{bit}": k >> bit & 1 for bit in range(4)}
         parameters |= {f"vout{index}": volts for index in range(4)}
         parameters |= {"rep_en": rep_en, "vrep": HOLD, "vdd": vdd,
-                       "ontime": int(mode == "ontime"), "capmeter": int(mode == "capacitor"),
-                       "release": CAP_RELEASE if mode == "capacitor" else stop,
-                       "precharge": PRECHARGE, "swing": SWING, "cramp": CAP_RAMP}
+                       "ontime": int(mode == "ontime"), "release": stop, "precharge": PRECHARGE}
 
         session = self.session
         self.powered = None
@@ -385,9 +381,8 @@ class Bench:
             programs=None):
         """One transient from power-up at one code, with every output held at volts.
 
-        mode is 'hold' (ton at 0.55 V), 'ontime' (the capacitor on ton, let go
-        at the stop time or as programmed) or 'capacitor' (the capacitor
-        alone, ramped down).
+        mode is 'hold' (ton at 0.55 V) or 'ontime' (the capacitor on ton, let
+        go at the stop time or as programmed).
         """
         stop = self.settle if stop is None else stop
         # Start from 0 V node voltages (uic) rather than an operating point,

@@ -18,9 +18,10 @@ sys.path.insert(0, str(ROOT))
 
 from nanobias.drift import drift_bench
 from nanobias.kit import header
-from nanobias.meter import (CODE_SETTLE, Bench, Corner, MeterError, ReplicaMeter, StreamMeter, TableMeter,
+from nanobias.meter import (CODE_SETTLE, Bench, Corner, MeterError, ReplicaMeter, Run, StreamMeter, TableMeter,
                             check_reading, parse_reading)
-from nanobias.ontime import K_ORDER, capacitance, ontime_bench, program
+from nanobias.ontime import (K_ORDER, capacitor, capacitor_program, held_current, node_capacitance,
+                             ontime_bench, program, tail_program)
 from nanobias.trim import TARGET, TrimRejected, read_outputs, trim, trim_bench
 
 CASES = ROOT / "tests" / "cases"
@@ -337,10 +338,21 @@ def test_mismatch_sample_holds_across_runs(tmp_path):
         (tmp_path / "cells.spice").write_text("* the stand-in needs no leaf cells\n")
         place = Corner("tt", "tt", 1.7, 27.0, seed, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
         bench = Bench(place, "sample", STANDIN)
-        values.append([capacitance(bench, 12, 27.0, 1.7) for _ in range(2)])
+        programs, window, stop = capacitor_program({}, 20e-6)
+        values.append([capacitor(bench.run(12, temp=27.0, vdd=1.7, mode="ontime", stop=stop, programs=programs),
+                                 window) for _ in range(2)])
         bench.close()
     assert [first == second for first, second in values] == [True] * 3
     assert len({first for first, _ in values}) == 3
+
+
+def test_capacitor_without_its_ramp_fails(tmp_path):
+    bench = Bench(corner(tmp_path), "sample", STANDIN)
+    programs, window, stop = capacitor_program({}, 20e-6)
+    flat = {name: points for name, points in programs.items() if name != "vpre"}
+    with pytest.raises(MeterError, match="on-time capacitor measures"):
+        capacitor(bench.run(12, temp=27.0, vdd=1.7, mode="ontime", stop=stop, programs=flat), window)
+    bench.close()
 
 
 def test_bench_rejects_part_out_of_range(tmp_path):
@@ -482,3 +494,100 @@ def test_program_sets_each_k_before_its_release_and_holds_between_ramps():
         assert held(release + ramp + 3e-9) == pytest.approx(1)
     assert releases[15] == pytest.approx(start + 2e-6 + 1e-9)
     assert stop > max(releases.values()) + 1.5 * farads * 0.5 / (8 * 10e-9)
+
+
+#------------------------------------------------------------------------------
+# Sink at k = 15 on ton
+#------------------------------------------------------------------------------
+def triangle_run(farads, sink, drift=0.0, swap=False):
+    """A held ton swept down, up and down between 0.8 V and 0.3 V, with a sink that drifts linearly."""
+    time = np.arange(0.0, 90e-6, 0.25e-6)
+    corners = ([0.0, 10e-6, 30e-6, 50e-6, 70e-6, 90e-6], [0.8, 0.8, 0.3, 0.8, 0.3, 0.3])
+    if swap:
+        corners = (corners[0], [0.3, 0.3, 0.8, 0.3, 0.8, 0.8])
+    volts = np.interp(time, *corners)
+    slope = np.gradient(volts, time)
+    current = sink * (1 + drift * time / 10e-6) * (1 - np.exp(-volts / 0.1))
+    return Run(time, {"ton": volts, "vpre": -(farads * slope + current)}, "synthetic")
+
+
+SIDES = [(10e-6, 30e-6), (30e-6, 50e-6), (50e-6, 70e-6)]
+
+
+@pytest.mark.parametrize("drift", [0.0, 2e-3, -2e-3])
+def test_node_capacitance_from_a_triangle_cancels_sink_and_drift(drift):
+    run = triangle_run(2.02e-12, 150e-9, drift)
+    assert node_capacitance(run, SIDES) == pytest.approx(2.02e-12, rel=1e-4)
+
+
+def test_node_capacitance_refuses_a_triangle_of_the_wrong_direction():
+    with pytest.raises(MeterError, match="against the programmed side"):
+        node_capacitance(triangle_run(2.02e-12, 150e-9, swap=True), SIDES)
+
+
+def test_node_capacitance_refuses_a_short_or_garbled_sweep():
+    run = triangle_run(2.02e-12, 150e-9)
+    with pytest.raises(MeterError, match="does not sweep"):
+        node_capacitance(run, [(10e-6, 20e-6), (30e-6, 50e-6), (50e-6, 70e-6)])
+    with pytest.raises(MeterError, match="three sides"):
+        node_capacitance(run, SIDES[:2])
+    run.waves["vpre"][100] = np.nan
+    with pytest.raises(MeterError, match="no usable samples"):
+        node_capacitance(run, SIDES)
+    with pytest.raises(MeterError, match="no usable samples"):
+        node_capacitance(run, [(100e-6, 120e-6)] * 3)
+
+
+def test_held_current_reads_the_sink_and_refuses_garbage():
+    time = np.arange(0.0, 50e-6, 0.5e-6)
+    run = Run(time, {"ton": np.full_like(time, 0.55), "vpre": np.full_like(time, -151e-9)}, "synthetic")
+    assert held_current(run, (10e-6, 30e-6)) == pytest.approx(151e-9, rel=1e-9)
+    run.waves["vpre"][:] = 151e-9
+    with pytest.raises(MeterError, match="sink draws"):
+        held_current(run, (10e-6, 30e-6))
+    run.waves["vpre"][30] = np.inf
+    with pytest.raises(MeterError, match="no usable samples"):
+        held_current(run, (10e-6, 30e-6))
+
+
+def test_tail_program_sets_k_15_and_sweeps_then_holds_ton():
+    programs, releases, start = program(2e-12, 1e-3)
+    tail, windows, stop = tail_program(programs, start)
+    assert set(tail) == set(programs) | {"vpre"}
+    assert all(len(" ".join(f"{t:.10g} {v:g}" for t, v in points)) < 900 for points in tail.values())
+    held = lambda time: level(tail["vpre_on"], time) + level(tail["vpre_more"], time)
+    code = lambda time: sum(round(level(tail[f"vset_k{bit}"], time)) << bit for bit in range(4))
+    assert code(start - 1e-9) == K_ORDER[-1] and code(windows["sides"][0][0]) == 15
+    ends = [(0.8, 0.3), (0.3, 0.8), (0.8, 0.3)]
+    for (begin, end), (high, low) in zip(windows["sides"], ends):
+        assert begin > start and held(begin) == pytest.approx(1) and held(end) == pytest.approx(1)
+        assert level(tail["vpre"], begin) == pytest.approx(high) and level(tail["vpre"], end) == pytest.approx(low)
+    for (begin, end), volts in zip(windows["holds"], (0.55, 0.3, 0.55)):
+        assert level(tail["vpre"], begin) == pytest.approx(volts) and level(tail["vpre"], end) == pytest.approx(volts)
+    assert stop > windows["holds"][-1][1]
+
+
+@pytest.fixture(scope="module")
+def loaded_ontime(tmp_path_factory):
+    """The on-time bench on a stand-in with 20 fF on ton and a sink knee of 0.1 V."""
+    folder = tmp_path_factory.mktemp("loaded")
+    loaded = folder / "loaded.spice"
+    loaded.write_text(STANDIN.read_text().replace("knee=0.02 capacitance=0", "knee=0.1 capacitance=20f"))
+    return ontime_bench(corner(folder / "run"), loaded)
+
+
+def test_ontime_bench_reads_the_capacitance_on_ton(loaded_ontime):
+    sink = next(line for line in loaded_ontime if line.startswith("# sink on ton"))
+    assert float(sink.split(":")[1].split()[0]) == pytest.approx(20.0, abs=1.0)
+    total = re.search(r"# ton at k = 15: (\S+) pF, the capacitor (\S+) pF and the sink (\S+) fF",
+                      " ".join(loaded_ontime))
+    assert float(total[1]) == pytest.approx(float(total[2]) + 0.020, abs=0.001)
+
+
+def test_ontime_bench_reads_the_sink_at_the_low_end(loaded_ontime):
+    line = next(line for line in loaded_ontime if line.startswith("# sink at k = 15"))
+    change = float(re.search(r"change (\S+) %", line)[1])
+    expected = 100 * ((1 - np.exp(-0.3 / 0.1)) / (1 - np.exp(-0.55 / 0.1)) - 1)
+    assert change == pytest.approx(expected, abs=0.02)
+    high = float(re.search(r"against (\S+) nA", line)[1])
+    assert high == pytest.approx(0.5 * 15 * 1e9 * standin_current(12) * (1 - np.exp(-5.5)), rel=1e-3)
