@@ -6,8 +6,9 @@
 PYTHON  ?= python3
 TIME    ?= /usr/bin/time
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS     := build/gds/nanobias_core.gds
 
-.PHONY: all trim check test signoff gmid clean
+.PHONY: all trim check test layout signoff gmid plots clean
 
 all: trim
 
@@ -16,13 +17,19 @@ trim:
 	signoff sim signoff/nanobias.toml trim --corner tt --samples 0
 	@cat build/signoff/nanobias.sim.trim/spec/trim/tt/command.log
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# drawn core and trim DAC; the GDS is never committed
+layout: $(GDS)
+
+$(GDS): layout/nanobias_core.py
+	$(PYTHON) layout/nanobias_core.py $@
+
 # every configuration, whole, with its wall and CPU time; SIGNOFF FAIL stops the build
-signoff:
+signoff: $(GDS)
 	@for config in $(CONFIGS); do \
 	    $(TIME) -f "time of signoff run $$config: %e s wall, %U s user, %S s system" \
 	        signoff run $$config || exit 1; \
@@ -32,6 +39,11 @@ signoff:
 
 gmid:
 	$(PYTHON) -m nanobias.gmid
+
+# datasheet plots from the last sign-off run and the built layout
+plots: $(GDS)
+	$(PYTHON) -m nanobias.plots
+	$(PYTHON) layout/plot.py $(GDS) doc/layout_core.png
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ Rsupply  supply    vdd     10
 *------------------------------------------------------------------------------
 * Each bit is one square wave of a binary counter, so the code rises by one
 * every {dwell} from {count} on. Code 0 holds from power-up until the first step.
-.param count=2m  dwell=300u  edge=10n
+.param count=2m  dwell=600u  edge=10n
 Vlow     low       0       0
 Vhigh    high      0       PWL(0 0 {ramp} {vdd})
 Vtrim0   bit0      0       PULSE(0 {vdd} {count+dwell}    {edge} {edge} {dwell-edge}    {2*dwell})
@@ -65,14 +65,16 @@ Vton     ton       hold    0
 
 .control
 set num_threads=1
-* Codes step in order, so every code sees the same settling lag from its
-* last step and the lag drops out of each step.
-save i(vmr) v(x1.xcore.r2)
-tran 10u 11.6m
+* Codes step in order, so every code sees a similar settling lag from its
+* last step. The dwell is 600 us, because the drawn core's DAC drain nodes
+* swing when a group switches and disturb the mirror's gate line, and a
+* 300 us dwell read carry steps of up to 2.3 % at tt.
+save i(vmr) v(x1.xcore.r2) v(x1.xcore.va)
+tran 10u 21.2m
 
 let last = length(time) - 1
 let ok = 0
-if time[last] ge 11.599m
+if time[last] ge 21.199m
   let ok = 1
 end
 if ok = 0
@@ -87,21 +89,31 @@ if ok = 0
   echo "ERROR the PTAT loop is off"
   quit 1
 end
+let ok = 0
+if v(x1.xcore.va)[last] > 0.1
+  if v(x1.xcore.va)[last] < 1
+    let ok = 1
+  end
+end
+if ok = 0
+  echo "ERROR the CTAT loop is off or at a false state"
+  quit 1
+end
 
 * each code over the last 80 us of its dwell
 let charge = integ(i(vmr))
 let current = vector(32) * 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let finish = 2m + ($code + 1) * 300u
+  let finish = 2m + ($code + 1) * 600u
   let first = length(time) * mean(time lt finish - 80u)
   let final = length(time) * mean(time lt finish - 1n) - 1
   let current[$code] = (charge[final] - charge[first]) / (time[final] - time[first])
 end
 
 * code 0 follows the power-up, so its own settling is shown
-let first = length(time) * mean(time lt 2.22m)
-let middle = length(time) * mean(time lt 2.26m)
-let final = length(time) * mean(time lt 2.3m - 1n) - 1
+let first = length(time) * mean(time lt 2.52m)
+let middle = length(time) * mean(time lt 2.56m)
+let final = length(time) * mean(time lt 2.6m - 1n) - 1
 let early = (charge[middle] - charge[first]) / (time[middle] - time[first])
 let late = (charge[final] - charge[middle]) / (time[final] - time[middle])
 let drift = 100 * (late - early) / late

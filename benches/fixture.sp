@@ -103,8 +103,8 @@ Vrep     rep       0  {vrep}
 * ontime=0 holds ton at 0.55 V. ontime=1 puts the capacitor on ton, charged
 * to the precharge level until the source lets go at release. A bench can
 * program the PWL of every source below for a sequence of ramps and
-* measurements in one run. The release takes two sources in series, because
-* libngspice cuts a command at about 1000 characters.
+* measurements in one run. The release takes four sources in series,
+* because libngspice cuts a command at about 1000 characters.
 Shold    ton       hold      hold_on  0  fixture_switch
 Vhold    hold      0  0.55
 Vhold_on hold_on   0  PWL(0 {1-ontime} 1 {1-ontime})
@@ -113,8 +113,10 @@ Scap     ton       cap_top   cap_on   0  fixture_switch
 Vcap_on  cap_on    0  PWL(0 {ontime} 1 {ontime})
 
 Spre     cap_top   pre       pre_on   0  fixture_switch
-Vpre_on  pre_on    pre_more  PWL(0 1 {release} 1 {release+edge} 0)
-Vpre_more pre_more 0  PWL(0 0 1 0)
+Vpre_on  pre_on    pre_on1   PWL(0 1 {release} 1 {release+edge} 0)
+Vpre_on1 pre_on1   pre_on2   PWL(0 0 1 0)
+Vpre_on2 pre_on2   pre_on3   PWL(0 0 1 0)
+Vpre_on3 pre_on3   0         PWL(0 0 1 0)
 Vpre     pre       0  PWL(0 {precharge} 1 {precharge})
 
 Xcap     cap_top   0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47     ; 2.00 pF at typical

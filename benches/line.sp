@@ -64,7 +64,7 @@ let run = 0
 foreach supply 1.5 1.9
   alterparam vdd = $supply
   reset
-  save i(vm0) i(vm1) i(vm2) i(vm3) v(x1.xcore.r2)
+  save i(vm0) i(vm1) i(vm2) i(vm3) v(x1.xcore.r2) v(x1.xcore.va)
   tran 10u 2.5m
 
   * late window, 2.3 to 2.5 ms
@@ -86,6 +86,16 @@ foreach supply 1.5 1.9
   end
   if ok = 0
     echo "ERROR the PTAT loop is off at $supply V"
+    quit 1
+  end
+  let ok = 0
+  if v(x1.xcore.va)[last] > 0.1
+    if v(x1.xcore.va)[last] < 1
+      let ok = 1
+    end
+  end
+  if ok = 0
+    echo "ERROR the CTAT loop is off or at a false state at $supply V"
     quit 1
   end
 

@@ -109,11 +109,7 @@ RnoiseC21  x1.xcore.rc21    x1.xcore.rc22    {huge} temp={hot}
 RnoiseC22  x1.xcore.rc22    x1.xcore.rc23    {huge} temp={hot}
 RnoiseC23  x1.xcore.rc23    x1.xcore.rc24    {huge} temp={hot}
 RnoiseC24  x1.xcore.rc24    x1.xcore.rc25    {huge} temp={hot}
-RnoiseC25  x1.xcore.rc25    x1.xcore.rc26    {huge} temp={hot}
-RnoiseC26  x1.xcore.rc26    x1.xcore.rc27    {huge} temp={hot}
-RnoiseC27  x1.xcore.rc27    x1.xcore.rc28    {huge} temp={hot}
-RnoiseC28  x1.xcore.rc28    x1.xcore.rc29    {huge} temp={hot}
-RnoiseC29  x1.xcore.rc29    0                {huge} temp={hot}
+RnoiseC25  x1.xcore.rc25    0                {huge} temp={hot}
 
 *------------------------------------------------------------------------------
 * Operating point from the transient

@@ -59,7 +59,7 @@ Vton     ton       hold    0
 
 .control
 set num_threads=1
-save i(vm0) i(vm1) i(vm2) i(vm3) v(x1.xcore.r2)
+save i(vm0) i(vm1) i(vm2) i(vm3) v(x1.xcore.r2) v(x1.xcore.va)
 tran 10u 2.3m
 
 let last = length(time) - 1
@@ -77,6 +77,16 @@ if v(x1.xcore.r2)[last] > 1m
 end
 if ok = 0
   echo "ERROR the PTAT loop is off"
+  quit 1
+end
+let ok = 0
+if v(x1.xcore.va)[last] > 0.1
+  if v(x1.xcore.va)[last] < 1
+    let ok = 1
+  end
+end
+if ok = 0
+  echo "ERROR the CTAT loop is off or at a false state"
   quit 1
 end
 

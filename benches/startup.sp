@@ -22,13 +22,15 @@ Rsupply  supply    vdd     10
 *------------------------------------------------------------------------------
 * Decapped gates at their rails
 *------------------------------------------------------------------------------
-* With preset=1 the supply is up at t = 0 and the cascode gates and sensed
-* nodes start from the state that the decaps hold after a fast ramp. With
-* preset=0 every value below is 0 V, the state at zero supply.
+* With preset=1 the supply is up at t = 0 and the cascode gates, the sensed
+* nodes and the sink's boost timer start from the state that the decaps hold
+* after a fast ramp. With preset=0 every value below is 0 V, the state at
+* zero supply.
 .ic v(x1.vcp)={preset*vdd} v(x1.vcn)=0 v(x1.vpp)=0 v(x1.vpc)=0 v(x1.vn1)=0 v(x1.vctat)=0
++   v(x1.xmirror.tmr)={preset*vdd}
 
 *------------------------------------------------------------------------------
-* Code pins, code 16
+* Code pins, code 16, k = 15
 *------------------------------------------------------------------------------
 Vlow     low       0       0
 Vhigh    high      0       PWL(0 {preset*vdd} {ramp} {vdd})
@@ -38,10 +40,10 @@ Rtrim2   low       trim2   1k
 Rtrim3   low       trim3   1k
 Rtrim4   high      trim4   1k
 Rrep_en  high      rep_en  1k
-Rk0      low       k0      1k
-Rk1      low       k1      1k
-Rk2      low       k2      1k
-Rk3      low       k3      1k
+Rk0      high      k0      1k
+Rk1      high      k1      1k
+Rk2      high      k2      1k
+Rk3      high      k3      1k
 
 *------------------------------------------------------------------------------
 * Comparator input mirror on each output
@@ -58,10 +60,10 @@ XL3      d3  d3  0  0  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XLr      dr  dr  0  0  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *------------------------------------------------------------------------------
-* On-time node held at 0.55 V
+* On-time node held at 0.55 V, sink ammeter
 *------------------------------------------------------------------------------
 Vhold    hold      0       0.55
-Vton     ton       hold    0
+Vm4      hold      ton     0
 
 .control
 set num_threads=1
@@ -85,7 +87,7 @@ foreach case 1 2 3
     set label = "supply up, decapped gates at their rails"
   end
   reset
-  save i(vm0) i(vm1) i(vm2) i(vm3) v(supply) v(x1.xcore.r2)
+  save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) v(supply) v(x1.xcore.r2)
   tran 1u $stop 0 2u
 
   let last = length(time) - 1
@@ -117,7 +119,12 @@ foreach case 1 2 3
   let crossing_us = 1e6 * crossing
   echo "# run $case, $label, supply at 1.5 V from $&crossing_us us"
 
-  foreach out 0 1 2 3
+  * ammeter 4 is the sink at k = 15 into the held on-time node
+  foreach out 0 1 2 3 4
+    set name = "out$out"
+    if $out = 4
+      set name = "sink"
+    end
     let charge = integ(i(vm{$out}))
     let final = (charge[last] - charge[first]) / span
     let ok = 0
@@ -125,13 +132,13 @@ foreach case 1 2 3
       let ok = 1
     end
     if ok = 0
-      echo "ERROR out$out carries no current"
+      echo "ERROR $name carries no current"
       quit 1
     end
     let outside = abs(i(vm{$out}) - final) gt 0.02 * final
     let leave = vecmax(outside * index)
     if leave ge last
-      echo "# run $case out$out has not settled by the end, settle_us is a lower bound"
+      echo "# run $case $name has not settled by the end, settle_us is a lower bound"
       let leave = last - 1
     end
     let settle = 1e6 * (time[leave + 1] - crossing)
@@ -139,7 +146,7 @@ foreach case 1 2 3
       let settle = 0
     end
     let final_na = 1e9 * final
-    echo "# run $case out$out final $&final_na nA"
+    echo "# run $case $name final $&final_na nA"
     echo "settle_us = $&settle"
   end
 end

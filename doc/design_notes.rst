@@ -166,3 +166,217 @@ Each bit group had one cascode of 0.5 um a unit, and bit 0 one of
 so the steps that switch bit 0 on reached 1.704 % at ss, 0 C against the
 1.7 % limit. Every unit now has its own w = 0.5 um cascode, and the
 largest step at ss is 1.673 % (dac bench, ss_cold).
+
+18. Trapezoidal ringing in the command benches
+==============================================
+
+The command benches' fixture had no integration method of its own, so it
+ran the trapezoidal rule. Once the trim, drift and ontime benches began to
+change pins and output voltages inside one powered run, the output current
+alternated between -7.9 nA and 48 nA from one time step to the next after
+each change, and the mean over 100 us read 0.4 % off. The fixture now sets
+``.option method=gear`` like every plain deck.
+
+19. Replica settling after a code step
+======================================
+
+In a powered run at tt the replica settles with a time constant near 65 us
+after a code step. From code 24 to code 8 it was 0.41 % high after 300 us and
+0.006 % after 600 us, and after rep_en falls the outputs were 0.10 % low
+after 300 us and 0.001 % after 600 us. Every reading of the command benches
+now waits 0.6 ms after a change.
+
+20. libngspice cuts long commands
+=================================
+
+An alter of a 120-point PWL through libngspice kept only 104 of its 240
+values, because the library cuts a command at about 1000 characters. The
+on-time bench's release program is split over two PWL sources in series,
+and the meter refuses any longer command instead of sending it.
+
+21. A switch altered without a breakpoint delays the ramp
+=========================================================
+
+Releasing the on-time capacitor by altering a switch's control source in a
+halted transient gave no breakpoint, so the integrator's history slowed the
+first microsecond of the ramp. At k = 15 with 1 us steps the on-time read
+3 % long on the stand-in. The k pins and the release are now programmed as
+PWL sources before the run, whose corners are breakpoints, and the same
+on-time reads within 0.003 %.
+
+22. Gate contacts too close to P diffusion
+==========================================
+
+The first gate heads of the layout put the poly contact 0.19 um from the
+diffusion, which is legal for NMOS. Magic flagged 1004 PMOS gates (licon.9
+with psdm.5a, 0.235 um needed). Every gate contact now sits 0.235 um clear
+of its diffusion.
+
+23. Tap contact outside li
+==========================
+
+KLayout's ct.4 flagged the tap strip's mcon outside its li, because the
+licons were centred on the strip. The strip is now built from 0.5 um tap
+units with the contact at the left end.
+
+24. DAC dummies counted as devices
+==================================
+
+The DAC's dummy units kept vps and vcp on their gates, so netgen counted two
+extra PMOS devices at vdd. Every terminal of a dummy is now on a rail, and
+LVS drops them.
+
+25. A missing resistor contact passed LVS
+=========================================
+
+Magic reads a res_xhigh_po head (poly under URPM, outside POLYRES) as a poly
+contact whether or not a licon is drawn, so a strip drawn without its licon
+still extracted as connected. The planted layout fault therefore leaves out
+the li-to-met1 contact at the r2 end of the first RP strip, and LVS reports
+the r2 net of the schematic unmatched.
+
+26. PTAT sum copy off centre
+============================
+
+Drawn as the stack XMSPA and XMSPB in the pattern "dabd", neither device of
+the PTAT sum copy was centred in its row. Each is now split into two halves
+placed "dabbad", which LVS merges as parallel devices.
+
+27. Kick coupled into r2 stopped the transient
+==============================================
+
+In the dac bench with the extracted core, 6.3 fF between adjacent kick and
+r2 tracks stopped ngspice at 106 ns ("timestep too small" at the kick node).
+r2 and va now keep an empty track on each side. 3.4 fF remain inside XMKP's
+own terminals, and the bench runs.
+
+28. A regular-VT CTAT current is nearly flat
+============================================
+
+With the resistor's coefficient restored, VGS3 / RC of a regular nfet_01v8
+near 0.4 V falls only 3.3 % from 27 C to 70 C at tt, because the
+resistor's -2.47e-3 per K cancels most of VGS3's -1.2 mV per K. The flat
+share fell from 36 % to about 10 % PTAT. The PTAT sum copy became a stack
+of two devices at 0.077 of M1, and the CTAT copy one of M3's two units.
+
+29. Resistor corners tilt the whole sum
+=======================================
+
+tc1 is -2.32e-3 per K at low and -2.62e-3 per K at high resistors, which
+moves both currents alike by about 0.7 % at 70 C whatever the share, and
+slow transistors add about 0.4 %. The flat shares are 9.2 % at tt, 5.5 % at
+ss with high and 12.9 % at ff with low resistors (core testbench
+benches/blocks/core_tb.sp with the restored resistor). A share of 9.7 %
+holds all three within 1 %. At 10.0 % the drift bench read -1.016 % at
+ss_cold, 0 C.
+
+30. CTAT loop gain peak at ff_hot
+=================================
+
+Doubling the CTAT current with a regular-VT M3 raised the gain peak of the
+local M3 and M4 loop near 100 kHz, and the margin fell to 6.9 dB at ff_hot
+with 0.13 pF on vctat. 0.2 pF gives 9.5 dB, and the start-up still settles
+in 376 us at ss_cold.
+
+31. Transistor corners at sf and fs
+===================================
+
+The aim was to keep the untrimmed sum within about 4 % over the kit's
+transistor corners. To cancel the resistor, the CTAT voltage must fall
+about 11 % from 27 C to 70 C, while a VGS falls only about 52 mV over that
+range and sf and fs shift the nfet threshold by 27 mV, so a VGS/R loop on
+this kit moves the sum by at least about 6 % there. Three attempts were
+recorded with the core testbench at 27 C and nominal resistors: the lvt M3
+of the first circuit (w = 16, l = 4, 36 % PTAT) moved the sum by 6.2 % at
+ss and ff and 8.7 % at sf and fs; two stacked lvt VGS (34 % PTAT) gave the
+same, because both devices shift together; a regular-VT M3 over 40 sizes
+gave 3.5 % to 5.1 % and 6.5 % to 8.3 %. The circuit as built gives 3.2 %
+and 6.4 %. The trim window still holds at every crossed corner (note 32).
+
+32. Crossed corners
+===================
+
+The trim, startup and dac benches were run once, outside CI, on the drawn
+core at six corners that cross the locked ones: ss with low resistors
+(1.5 V, 0 C), ff with high resistors (1.9 V, 70 C), ff with low resistors
+at 1.5 V and 70 C, ss with high resistors at 70 C, sf at 1.5 V and 0 C, and
+fs at 1.9 V and 70 C (``signoff sim`` with a configuration that adds those
+corners, 10:05 to 11:00 on the day of the extracted core). Every trim
+landed between codes 5 and 28 with outputs within 0.81 % of 20 nA, and
+every DAC step stayed at or below 1.692 % (ss with high resistors at 70 C)
+with both ranges above 25.3 %. The start-up at the untrimmed code 16 missed
+500 us at two corners: with ff and high resistors the outputs, at 14.5 nA,
+settled in 539 us and the sink in 669 us after the 1 ms ramp, and with ss
+at 70 C the slowest output took 531 us. The sink's boost is timed from
+power-up, so after a 1 ms ramp it ends before the core runs at full
+current. Both cases are listed in signoff/pending. The ontime bench was not
+run at the crossed corners.
+
+33. False res_xhigh_po state in the core testbench
+==================================================
+
+With the restored resistor and ngspice's default time step, the core
+testbench ended at ss, 27 C with va at 2049 V and 10 uA on itrim, and at
+fs, 27 C it crawled at sub-microsecond steps for ten minutes. The same
+netlist with a 2 us step limit settles to va = 0.414 V. The testbench now
+caps the step, and it and the dac, iq, line and ripple decks fail when va
+lies outside 0.1 V to 1 V.
+
+34. Short strings carry less
+============================
+
+Legs of the on-time sink made of two strings of four cells and three
+strings of three carried 2.7 % and 4.1 % less than eight strings of eight
+would, because the kit's model does not treat a series stack at 0.14 V as
+one long device. The k2 and k3 cells are widened to w = 4.10 and 4.15,
+which leaves every leg within 0.35 % of k times the unit at tt, ss and ff.
+
+35. Boost timer fired in the overshoot
+======================================
+
+After the kick the core and mirror run 2 to 7 times their nominal current
+for about 150 us, so a boost timer charged from a copy of vp fired after
+90 us. The timer is now discharged by a 1 nA copy of the sink reference and
+fires at 0.75 ms at tt and 1.0 ms at ss_cold.
+
+36. Boost end disturbed the outputs
+===================================
+
+Opening the boost's PMOS copy at its source collapsed about 85 um2 of
+channel onto vp, and the outputs jumped 7 % at tt. The boost devices are
+now switched at their gates, on separate gate nodes that pass vp, vnr and
+vnrc while boosting and go to the rails after.
+
+37. Boost end stepped vnr
+=========================
+
+Three paths pulled charge out of vnr and vnrc when the boost ended: the
+timer stack's gate on vnr, two separate drain switches that let the cell
+sink 80 nA before its source stopped, and the cascode fingers' gate charge,
+which dipped vnrc by 8.6 mV. The timer now hangs on the switched gate node,
+one shared switch joins source and cell to vnr, and the cascodes use a
+switched copy of vnrc. The step left on vnr is about -0.5 %.
+
+38. Net name clash in the mirror
+================================
+
+A new boost net named bp silently joined the mirror's cascode-bias diode
+node of the same name. It is renamed bsb.
+
+39. A change of k moves vnr
+===========================
+
+With source-switched legs the off strings floated to 0.3 V, and a change
+of k from 1 to 15 pulled vnr down by 80 mV, so the first circuit never
+finished its k = 15 ramp in the ontime bench. Resting the off strings at
+vss pushed vnr up by 23 mV instead. Resting them at a generated level near
+36 mV, where a resting string holds about the charge of a running one,
+leaves about 1 mV on vnr when legs switch on and up to 6 mV when they
+switch off.
+
+40. Floating strings lose their charge at power-up
+==================================================
+
+Off strings floating at both ends keep their charge between changes of k,
+but start with none at power-up. The first change of k then collapsed vnr
+and read an on-time of +4750 %, so this was dropped.

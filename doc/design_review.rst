@@ -7,8 +7,8 @@
 nanobias design review
 ==========================
 
-The plan was reviewed twice before design work, by reading and hand
-calculation only. The tables below give each finding, its severity, the fix
+The plan was reviewed before design work and again when the corners,
+layout and logic were added, by reading and hand calculation only. The tables below give each finding, its severity, the fix
 and the test or run that covers it now. "Pending" means no test covers it
 yet, and signoff/pending lists it.
 
@@ -48,9 +48,12 @@ The first review found ten faults, R1 to R10.
      - ngspice drops res_xhigh_po's temperature coefficient, hiding a
        silicon drift.
      - serious
-     - Model with the kit's tc1 and tc2 and a make target with a run-time
-       resistor copy.
-     - Pending, with the model.
+     - Every command bench includes a run-time copy of the kit's resistor
+       with tc1 and tc2 folded into its expression (nanobias/tempco.py).
+       The core was re-centred with it.
+     - tests/test_tempco.py checks R(0 C) and R(70 C) against the kit's
+       formula at the three resistor corners; the trim, drift, ontime and
+       core benches run with the copy.
    * - R4
      - Fast-corner trim near code 5 with 1.2 % acceptance misses the 3 %
        budget, and the 15 to 16 carry is not read.
@@ -68,9 +71,9 @@ The first review found ten faults, R1 to R10.
    * - R6
      - CI time was counted at half its value.
      - serious
-     - One ngspice session a run, stepping codes, temperatures and
-       supplies inside it.
-     - CI prints the wall time of the whole sign-off run.
+     - One powered run per temperature, codes stepped inside it, and all
+       on-times programmed into one transient.
+     - make check prints the wall and CPU time of each sign-off run.
    * - R7
      - .ac and .noise from a false operating point pass falsely, and the
        resistor is silent in .noise.
@@ -92,16 +95,15 @@ The first review found ten faults, R1 to R10.
        the ramp.
      - minor
      - Source-side switches, the 0.3 V end held by an error term.
-     - The block bench benches/blocks/ontime_tb.sp gives -0.07 % to
-       -0.11 % between 0.3 V and 0.55 V at k = 15. The sweep inside the
-       ontime bench is pending.
+     - The ontime bench prints the sink current at 0.3 V against 0.55 V at
+       k = 15 at every corner.
    * - R10
      - Drain junctions add 10 to 30 fF to the 2 pF on-time capacitor.
      - minor
      - At most 10 fF from the sink, C taken as the capacitor alone.
-     - The ontime bench prints the capacitor's own value at each corner.
-       The sink's capacitance on ton, 50 fF to 71 fF in the block bench,
-       misses the 10 fF budget and is pending.
+     - The ontime bench prints the capacitor's own value and the sink's
+       capacitance on ton at each corner. The sink's 14 fF to 18 fF miss
+       the 10 fF budget and are listed in signoff/pending.
 
 2. Second review
 ================
@@ -122,16 +124,17 @@ The second review found four more cases, numbered here S1 to S4.
        rises about 11 % from 27 C to 70 C, so the on-time is about 10 %
        short in silicon while the simulated rows pass.
      - serious
-     - Not fixed yet. The ratio must be chosen with tc1 and tc2 active
-       (near 30 % PTAT), and binding benches must use the corrected
-       resistor copy.
-     - Pending.
+     - With tc1 and tc2 active a regular-VT CTAT current is nearly flat,
+       so the sum is about 10 % PTAT. Every command bench uses the
+       corrected resistor copy.
+     - drift and ontime benches at every corner, and the core's own row
+       in signoff/nanobias_core.toml.
    * - S2
      - An on-time started with k = 0 never ends and blocks every later
        code, because the register loads only between on-times.
      - serious
-     - The code register never holds k = 0: it resets to k = 1 and stores
-       an ADC code of 0 as 1.
+     - The code register never holds k = 0: it stores an ADC code of 0
+       as 1, and resets to k = 15 (finding T4).
      - Pending, with nanobias_ctrl and its bench.
    * - S3
      - Switching up to 15 sink legs draws channel charge from vnr, which
@@ -140,8 +143,8 @@ The second review found four more cases, numbered here S1 to S4.
      - The sink has its own decoupled NMOS reference, fed by a 10 nA PMOS
        source of the mirror. Its gate line carries about 60 pF of sink
        units and settles about 2 ms after power-up (design notes 14).
-     - Pending: a bench that steps k between 0 and 15 and checks the
-       outputs and the next on-time.
+     - The ontime bench times every on-time right after a change of k,
+       from 1 to 15 and from 15 to 1 first.
    * - S4
      - The on-time has no mismatch budget or mismatch run, and the trim
        does not remove the mismatch of the NMOS copy, PMOS reference,
@@ -149,4 +152,76 @@ The second review found four more cases, numbered here S1 to S4.
      - serious
      - Sink units of 480 um2, near 0.31 % sigma computed from gm/ID. No
        mismatch term is budgeted yet.
-     - Pending: the ontime bench on the 20 fixed seeds at typical.
+     - The row ontime_mismatch of signoff/nanobias.toml runs the ontime
+       bench on the 20 fixed seeds at typical.
+
+3. Review of the changed plan
+=============================
+
+The review of the plan for corners, layout and logic found seven cases,
+T1 to T7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - The sink's 65 pF gate line on a 10 nA diode needs 1.3 ms to 1.8 ms
+       after the kick, against 500 us.
+     - serious
+     - Legs of about one unit's gate area each (25 pF on vnr), and an
+       80 nA boost at the reference's density from power-up, ended by a
+       timer.
+     - startup bench prints settle_us of the sink at k = 15 beside the
+       four outputs at every corner; the ontime bench times each on-time
+       right after a change of k.
+   * - T2
+     - The on-time budget fails at the fast corner once each corner's own
+       resistor coefficient is used.
+     - serious
+     - Core re-centred per corner (a share of 9.7 % PTAT holds tt, ss with
+       high and ff with low resistors within 1 %).
+     - ontime bench at every corner with the corrected resistor and on
+       20 seeds at typical.
+   * - T3
+     - An lvt CTAT voltage near 0.22 V lets the threshold corners move the
+       sum out of the trim window at crossed corners.
+     - serious
+     - Regular-VT CTAT device near 0.40 V. ss and ff move the untrimmed
+       sum by 3.2 %, sf and fs by 6.4 %, which misses the aim of about
+       4 % (doc/design_notes.rst, note 31), but every crossed corner
+       trims between codes 2 and 29.
+     - trim bench at the crossed corners, run once outside CI
+       (doc/design_notes.rst, note 32).
+   * - T4
+     - The register's reset to k = 1 gives the longest on-time.
+     - serious
+     - Reset to k = 15, hold until the first valid conversion, store ADC 0
+       as 1.
+     - Pending, with nanobias_ctrl and its bench.
+   * - T5
+     - Some planted faults would fail no check.
+     - minor
+     - The circuit fault wires the DAC's spare cell into bit 4, which
+       doubles the carry step; the layout fault leaves out a contact.
+     - [[fault]] entries of signoff/nanobias.toml (trim_step) and
+       signoff/nanobias_core.toml (lvs). The fault seen by the model is
+       pending with the model.
+   * - T6
+     - Point symmetry of bit 0 and the 45 fixed units was impossible as
+       written.
+     - minor
+     - Bit 0 in the centre cell, the 45th fixed unit beside it.
+     - tests/test_layout.py computes each group's centroid from the
+       layout script's placement lists.
+   * - T7
+     - The simulation-time plan had no baseline.
+     - minor
+     - The first circuit's sign-off run was timed before the rework:
+       2145 s wall and 9322 s of user CPU on 8 cores.
+     - make check prints the wall and CPU time of each sign-off run.

@@ -35,18 +35,19 @@ XRP4    rp4    vss    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XMKP     r2     kick    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; shorts RP during the kick, so M2 slews vpp at microamps
 
 *------------------------------------------------------------------------------
-* CTAT loop, I = VGS3 / RC, 4 nA a branch
+* CTAT loop, I = VGS3 / RC, 8 nA a branch
 *------------------------------------------------------------------------------
-XM3      n3s    va      vss    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=4    ad=4.64   as=4.64   pd=32.58  ps=32.58  ; wide for a low VGS and a short RC
-XMC3     vctat  vcn     n3s    vss  sky130_fd_pr__nfet_01v8_lvt w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; cascode, same VDS as its sum copy
-XM4      vpc    vctat   va     vss  sky130_fd_pr__nfet_01v8     w=1     l=8    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; follower, long against DIBL
+XM3_0    n3s    va      vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; regular VT, VGS3 near 0.4 V against threshold corners of 15 to 27 mV
+XM3_1    n3s    va      vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMC3     vctat  vcn     n3s    vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  ; cascode, same VDS as its sum copy
+XM4      vpc    vctat   va     vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; follower, lvt keeps vctat clear of the cascode at ss, 1.5 V
 XMP3     p3s    vpc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=16   ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 1:1 mirror as the PTAT loop
 XMP4     p4s    vpc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=16   ad=1.16   as=1.16   pd=8.58   ps=8.58   ; diode side
 XMPC3    vctat  vcp     p3s    vdd  sky130_fd_pr__pfet_01v8     w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; cascode
 XMPC4    vpc    vcp     p4s    vdd  sky130_fd_pr__pfet_01v8     w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; cascode
 
-* RC, 30 segments of 1.84 MOhm
-XRC0   va     rc1    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250 ; 55 MOhm for 4 nA at VGS3 near 0.22 V
+* RC, 26 segments of 1.84 MOhm
+XRC0   va     rc1    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250 ; 48 MOhm for 8 nA at VGS3 near 0.4 V
 XRC1   rc1    rc2    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRC2   rc2    rc3    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRC3   rc3    rc4    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
@@ -71,11 +72,7 @@ XRC21  rc21   rc22   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRC22  rc22   rc23   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRC23  rc23   rc24   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 XRC24  rc24   rc25   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
-XRC25  rc25   rc26   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
-XRC26  rc26   rc27   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
-XRC27  rc27   rc28   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
-XRC28  rc28   rc29   vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
-XRC29  rc29   vss    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
+XRC25  rc25   vss    vss  sky130_fd_pr__res_xhigh_po_0p35 l=250
 
 XMKC     va     kick    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; shorts RC during the kick, so M4 slews vpc
 
@@ -89,12 +86,17 @@ XMB4A    vcp    vcp     mb4    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=20   a
 XMB4B    mb4    vcp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 *------------------------------------------------------------------------------
-* Sum, 3.3 nA PTAT plus 1.7 nA CTAT into the DAC diode
+* Sum, 0.45 nA PTAT plus 4.15 nA CTAT into the DAC diode
 *------------------------------------------------------------------------------
-XMSP     sps    vn1     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2.1   l=8    ad=0.609  as=0.609  pd=4.78   ps=4.78   ; 0.525 of M1
-XMSPC    vps    vcn     sps    vss  sky130_fd_pr__nfet_01v8_lvt w=2.1   l=2    ad=0.609  as=0.609  pd=4.78   ps=4.78   ; 0.525 of MC1
-XMSC     scs    va      vss    vss  sky130_fd_pr__nfet_01v8_lvt w=6.4   l=4    ad=1.856  as=1.856  pd=13.38  ps=13.38  ; 0.4 of M3, flat sum at 66 % PTAT
-XMSCC    vps    vcn     scs    vss  sky130_fd_pr__nfet_01v8_lvt w=1.6   l=2    ad=0.464  as=0.464  pd=3.78   ps=3.78   ; 0.4 of MC3
+* With the resistor's temperature coefficient in place, VGS3 / RC falls only
+* 3 % from 27 C to 70 C, so about 10 % PTAT flattens the sum. The corners want
+* 9 % at tt, 5.5 % at ss with high and 13 % at ff with low resistors, and
+* 9.7 % holds all three within 1 % from 0 C to 70 C.
+XMSPA    sps    vn1     spm    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=13   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; stack of two, 0.077 of M1, 9.7 % PTAT at tt
+XMSPB    spm    vn1     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=13   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSPC    vps    vcn     sps    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; cascode
+XMSC_0   scs    va      vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; one M3 unit, half the loop current
+XMSCC    vps    vcn     scs    vss  sky130_fd_pr__nfet_01v8_lvt w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; cascode at the density of MC3
 XMSDC_0  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58   ; one cascode unit per diode unit, so every unit sees the same VSD
 XMSDC_1  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMSDC_2  vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -346,45 +348,6 @@ XCPP vpp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, coupling 30 over the
 XCPC vpc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; same as vpp
 XCPS vps vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; beside about 4 pF of DAC gate
 XCN1 vn1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCCT vctat vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; dominant pole of the M3, M4 local loop
-
-* wire loads (estimate)
-Cw_vn1    vn1    vss 5f
-Cw_vpp    vpp    vss 5f
-Cw_vcn    vcn    vss 5f
-Cw_vcp    vcp    vss 8f
-Cw_mb4    mb4    vss 1f
-Cw_n1s    n1s    vss 1f
-Cw_n2s    n2s    vss 2f
-Cw_r2     r2     vss 2f
-Cw_p1s    p1s    vss 1f
-Cw_p2s    p2s    vss 1f
-Cw_va     va     vss 3f
-Cw_vctat  vctat  vss 2f
-Cw_vpc    vpc    vss 3f
-Cw_n3s    n3s    vss 1f
-Cw_p3s    p3s    vss 1f
-Cw_p4s    p4s    vss 1f
-Cw_sps    sps    vss 1f
-Cw_scs    scs    vss 1f
-Cw_vps    vps    vss 20f
-Cw_psc    psc    vss 10f
-Cw_gf     gf     vss 8f
-Cw_itrim  itrim  vss 10f
-Cw_g0     g0     vss 2f
-Cw_g1     g1     vss 2f
-Cw_g2     g2     vss 2f
-Cw_g3     g3     vss 2f
-Cw_g4     g4     vss 2f
-Cw_h0     h0     vss 1f
-Cw_h1     h1     vss 1f
-Cw_h2     h2     vss 1f
-Cw_h3     h3     vss 1f
-Cw_h4     h4     vss 1f
-Cw_trimb0 trimb0 vss 1f
-Cw_trimb1 trimb1 vss 1f
-Cw_trimb2 trimb2 vss 1f
-Cw_trimb3 trimb3 vss 1f
-Cw_trimb4 trimb4 vss 1f
+XCCT vctat vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, dominant pole of the M3, M4 local loop
 
 .ends nanobias_core

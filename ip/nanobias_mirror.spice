@@ -131,15 +131,75 @@ XMSC     vnr     vp      ys      ys    sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 a
 *------------------------------------------------------------------------------
 * Sink reference, one on-time unit
 *------------------------------------------------------------------------------
-XMRC     vnr     vnrc    xr      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum drain, as in every sink unit
-XMRT     xr      vnr     sr0     vss   sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           ; short drain segment, small capacitance on xr
-XMR_1    sr0     vnr     sr1     vss   sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; 480 um2 for 0.31 % sigma
-XMR_2    sr1     vnr     sr2     vss   sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR_3    sr2     vnr     sr3     vss   sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR_4    sr3     vnr     sr4     vss   sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR_5    sr4     vnr     sr5     vss   sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR_6    sr5     vnr     sr      vss   sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS     sr      vdd     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; always-on copy of the leg switch
+XMRC     vnr     vnrc    xr      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum drain, as every sink cascode finger
+XMR_1    sr      vnr     sr1     vss   sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; string of eight sink cells, 480 um2 for 0.31 % sigma
+XMR_2    sr1     vnr     sr2     vss   sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR_3    sr2     vnr     sr3     vss   sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR_4    sr3     vnr     sr4     vss   sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR_5    sr4     vnr     sr5     vss   sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR_6    sr5     vnr     sr6     vss   sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR_7    sr6     vnr     sr7     vss   sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR_8    sr7     vnr     srb     vss   sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS     xr      vdd     sr      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; always-on copy of the leg's top switch
+XMRD     srb     vdd     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; always-on copy of the leg's bottom switch
+
+*------------------------------------------------------------------------------
+* Sink start-up boost
+*------------------------------------------------------------------------------
+* From power-up until the timer fires, an 80 nA copy of the sink source feeds
+* one sink cell at the reference's current density. vnr then moves nine times
+* faster and sits where the reference alone holds it. The boost ends in
+* three steps. bst1 isolates the boost gates vpb, vnb and vcb from vp, vnr
+* and vnrc, bst2 opens the one switch that joins the boost source and cell
+* to vnr, and bst2n and bst3 park the gates at their rails. The source and
+* cell balance each other behind the open switch, and their channel charge
+* stays off vp, vnr and vnrc, which see only the charge of minimum switches.
+* tmr rises with the supply on its capacitor to vdd and is discharged by a
+* small copy of the sink reference on vnb, which conducts only once the core
+* runs. The keeper latches tmr at vss once it crosses the inverter. The boost
+* is then off for good and draws nothing, and supply ripple can't restart it.
+* The copy hangs on vnb, not vnr, because the collapse of tmr would otherwise
+* pull its gate charge out of vnr.
+XMSB_1   sb1     vpb     vdd     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=17.5 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; W/L of eight sink sources
+XMSB_2   yb      vpb     sb1     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=17.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMSBC    bsb     vpb     yb      yb    sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58        ; self-cascode at XMSC's density
+XMBD     vnr     bst2    bsb     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; one switch for source and cell, long against leakage into vnr
+XMRBC1   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42    ; eight cascode fingers as XMRC, on a switched copy of vnrc
+XMRBC2   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC3   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC4   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC5   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC6   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC7   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC8   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRB     xb      vnb     vss     vss   sky130_fd_pr__nfet_01v8 w=4.45 l=15 ad=1.291 as=1.291 pd=9.48 ps=9.48     ; one sink cell, widened to take 80 nA at the reference's vnr
+XMPG     vpb     bst1    vp      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; passes vp while boosting
+XMPU     vpb     bst3    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; then parks the copy at VSG = 0
+XMNG     vnb     bst1    vnr     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; passes vnr while boosting
+XMND     vnb     bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; then parks the cell at VGS = 0
+XMCG     vcb     bst1    vnrc    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; passes vnrc while boosting
+XMCD     vcb     bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; then parks the cascode fingers
+
+XMT_1    tmr     vnb     st1     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; seven in series, near 1 nA out of tmr
+XMT_2    st1     vnb     st2     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT_3    st2     vnb     st3     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT_4    st3     vnb     st4     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT_5    st4     vnb     st5     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT_6    st5     vnb     st6     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT_7    st6     vnb     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTK     tmr     bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; keeper
+XMTI1    bstn    tmr     vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; long pair, small crossbar current on the slow edge
+XMTI2    bstn    tmr     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI3    bst1    bstn    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTI4    bst1    bstn    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD1    bstd    bst1    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; slow pair, bst2 follows bst1 a few ns late
+XMTD2    bstd    bst1    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD3    bst2    bstd    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTD4    bst2    bstd    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD5    bst2n   bst2    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTD6    bst2n   bst2    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD7    bst3    bst2n   vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTD8    bst3    bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *------------------------------------------------------------------------------
 * NMOS cascode bias, 5 nA
@@ -164,6 +224,8 @@ XMG_8    sg7     vnrc    vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.1
 XCP      vp      vdd     sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                ; about 1.3 pF
 XCR      vnr     vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                ; about 0.8 pF
 XCB      vnrc    vss     sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                ; about 0.45 pF
+XCT      tmr     vdd     sky130_fd_pr__cap_mim_m3_1 w=21 l=21                                ; about 0.9 pF, sets the boost time
+XCD      bstd    vss     sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                  ; about 30 fF, delay of bst2
 
 *------------------------------------------------------------------------------
 * Wire loads (estimate)
@@ -180,6 +242,18 @@ Cw_ys      ys      vss 2f
 Cw_xr      xr      vss 1f
 Cw_bp      bp      vss 2f
 Cw_sr      sr      vss 1f
+Cw_yb      yb      vss 1f
+Cw_vpb     vpb     vss 2f
+Cw_vnb     vnb     vss 2f
+Cw_tmr     tmr     vss 2f
+Cw_bst1    bst1    vss 2f
+Cw_bst2    bst2    vss 2f
+Cw_bst2n   bst2n   vss 2f
+Cw_bsb     bsb     vss 1f
+Cw_xb      xb      vss 1f
+Cw_vcb     vcb     vss 2f
+Cw_bst3    bst3    vss 2f
+Cw_bstn    bstn    vss 2f
 Cw_repb    repb    vss 2f
 Cw_repc    repc    vss 3f
 Cw_yo0     yo0     vss 2f

@@ -5,205 +5,256 @@
 
 .subckt nanobias_ontime vdd vss vnr vnrc k0 k1 k2 k3 ton
 
-* Each unit copies the sink reference in nanobias_mirror device for device:
-* a minimum cascode on ton, a main stack of six W = 4, L = 20 segments
-* (480 um2, current sigma 0.31 % typical, 0.33 % at ss 0 C, from 3.356 mV um
-* and gm/ID near 20) and a switch at the source. The switch drops microvolts,
-* so it costs no drain headroom. Stack nodes are shared diffusion.
-* The short L = 2 segment at the drain end keeps the cascode's source node
-* light. As ton ramps, that node follows through the cascode's DIBL, and its
-* charge comes out of the sink current, which lengthens the ramp at high k.
+* Every leg is built from one cell, W = 4, L = 15 (60 um2), the cell of the
+* sink reference in nanobias_mirror. The reference is one string of eight
+* cells (W/L = 4/120, 480 um2, current sigma 0.31 % typical from 3.356 mV um
+* and gm/ID near 20). A leg of N parallel strings of S cells copies it
+* N x N x 8 / S times, so legs of 2, 4 and 8 units hold about one unit's area
+* and one unit's sigma with exact cell ratios. This keeps the gate line vnr
+* near 25 pF instead of 65 pF.
+* Each leg has one cascode on ton at the unit's current density, so every
+* cascode source sits at the reference's xr. Cascode fingers and switches
+* are unit devices, one for each 10 nA, because the kit scales a device's
+* threshold corner shift with its width. Fingers share drain stripes in
+* pairs, which keeps the diffusion on ton at eight stripes of 0.42 um.
+* Each leg is switched between its cascode and its strings (top) and at the
+* source (bottom). An off leg's strings are held at vrest through a tap at
+* about half their length, so that a string's charge spreads to its rest
+* level inside the string rather than through vrest.
+* The bottom switch opens before the top one and closes after it, so that an
+* opening leg keeps the charge of its running strings and a closing leg
+* fills from its rest level. Opened in the other order, the strings went on
+* conducting into their collapsed drain, filled to twice their running
+* charge from vss, and dragged vrest and vnr down at every change.
+* The top switches are at minimum length. At L = 2 each one left about 4 fC
+* in its string as it opened, and vrest dipped by 30 mV at each change.
 
 *------------------------------------------------------------------------------
-* Leg k0, 1 x 10 nA
+* Leg k0, 1 x 10 nA, one string of eight cells
 *------------------------------------------------------------------------------
-XU1C     ton    vnrc   a1     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU1T     a1     vnr    m1_0   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; short drain segment
-XU1_1    m1_0   vnr    m1_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU1_2    m1_1   vnr    m1_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU1_3    m1_2   vnr    m1_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU1_4    m1_3   vnr    m1_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU1_5    m1_4   vnr    m1_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU1_6    m1_5   vnr    s1     vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU1S     s1     k0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
+XU1C     ton    vnrc   a1     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; unit cascode, one drain stripe
+XU1_1    t1     vnr    m1_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; 480 um2 for 0.31 % sigma
+XU1_2    m1_1   vnr    m1_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1_3    m1_2   vnr    m1_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1_4    m1_3   vnr    m1_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1_5    m1_4   vnr    m1_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1_6    m1_5   vnr    m1_6   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1_7    m1_6   vnr    m1_7   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1_8    m1_7   vnr    b1     vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1S     a1     kt0    t1     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; top switch, short against switch charge, as XMRS
+XU1G     b1     kg0    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; bottom switch, as the reference's XMRD
+XU1R     m1_4   kr0    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the off strings at vrest from their middle
 
 *------------------------------------------------------------------------------
-* Leg k1, 2 x 10 nA
+* Leg k1, 2 x 10 nA, two strings of eight cells
 *------------------------------------------------------------------------------
-XU2C     ton    vnrc   a2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU2T     a2     vnr    m2_0   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2_1    m2_0   vnr    m2_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU2_2    m2_1   vnr    m2_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2_3    m2_2   vnr    m2_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2_4    m2_3   vnr    m2_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2_5    m2_4   vnr    m2_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2_6    m2_5   vnr    s2     vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2S     s2     k1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU3C     ton    vnrc   a3     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU3T     a3     vnr    m3_0   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_1    m3_0   vnr    m3_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU3_2    m3_1   vnr    m3_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_3    m3_2   vnr    m3_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_4    m3_3   vnr    m3_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_5    m3_4   vnr    m3_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3_6    m3_5   vnr    s3     vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3S     s3     k1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
+* Two strings of four would hold half the area at 0.44 % sigma, which the
+* k = 2 on-time can't spare.
+XU2C1    ton    vnrc   a2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42       ; unit cascode finger, drain stripe shared in pairs
+XU2C2    ton    vnrc   a2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU2A_1   t2     vnr    m2a_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; 960 um2, 0.22 % sigma
+XU2A_2   m2a_1  vnr    m2a_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2A_3   m2a_2  vnr    m2a_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2A_4   m2a_3  vnr    m2a_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2A_5   m2a_4  vnr    m2a_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2A_6   m2a_5  vnr    m2a_6  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2A_7   m2a_6  vnr    m2a_7  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2A_8   m2a_7  vnr    b2     vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2B_1   t2     vnr    m2b_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2B_2   m2b_1  vnr    m2b_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2B_3   m2b_2  vnr    m2b_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2B_4   m2b_3  vnr    m2b_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2B_5   m2b_4  vnr    m2b_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2B_6   m2b_5  vnr    m2b_6  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2B_7   m2b_6  vnr    m2b_7  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2B_8   m2b_7  vnr    b2     vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2S1    a2     kt1    t2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; unit switch, one for each 10 nA
+XU2S2    a2     kt1    t2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU2G1    b2     kg1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; bottom switch, as the reference's XMRD
+XU2G2    b2     kg1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU2R     m2a_4  kr1    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the off strings at vrest from their middle
 
 *------------------------------------------------------------------------------
-* Leg k2, 4 x 10 nA
+* Leg k2, 4 x 10 nA, two strings of four cells
 *------------------------------------------------------------------------------
-XU4C     ton    vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU4T     a4     vnr    m4_0   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_1    m4_0   vnr    m4_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU4_2    m4_1   vnr    m4_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_3    m4_2   vnr    m4_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_4    m4_3   vnr    m4_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_5    m4_4   vnr    m4_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4_6    m4_5   vnr    s4     vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4S     s4     k2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU5C     ton    vnrc   a5     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU5T     a5     vnr    m5_0   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU5_1    m5_0   vnr    m5_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU5_2    m5_1   vnr    m5_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU5_3    m5_2   vnr    m5_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU5_4    m5_3   vnr    m5_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU5_5    m5_4   vnr    m5_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU5_6    m5_5   vnr    s5     vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU5S     s5     k2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU6C     ton    vnrc   a6     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU6T     a6     vnr    m6_0   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU6_1    m6_0   vnr    m6_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU6_2    m6_1   vnr    m6_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU6_3    m6_2   vnr    m6_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU6_4    m6_3   vnr    m6_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU6_5    m6_4   vnr    m6_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU6_6    m6_5   vnr    s6     vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU6S     s6     k2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU7C     ton    vnrc   a7     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU7T     a7     vnr    m7_0   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7_1    m7_0   vnr    m7_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU7_2    m7_1   vnr    m7_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7_3    m7_2   vnr    m7_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7_4    m7_3   vnr    m7_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7_5    m7_4   vnr    m7_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7_6    m7_5   vnr    s7     vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7S     s7     k2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
+XU4C1    ton    vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42       ; unit cascode finger, drain stripe shared in pairs
+XU4C2    ton    vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU4C3    ton    vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU4C4    ton    vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU4A_1   t4     vnr    m4a_1  vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78        ; 480 um2, 0.31 % sigma
+XU4A_2   m4a_1  vnr    m4a_2  vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78
+XU4A_3   m4a_2  vnr    m4a_3  vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78
+XU4A_4   m4a_3  vnr    b4     vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78
+XU4B_1   t4     vnr    m4b_1  vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78
+XU4B_2   m4b_1  vnr    m4b_2  vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78
+XU4B_3   m4b_2  vnr    m4b_3  vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78
+XU4B_4   m4b_3  vnr    b4     vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78
+XU4S1    a4     kt2    t4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; unit switch, one for each 10 nA
+XU4S2    a4     kt2    t4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU4S3    a4     kt2    t4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU4S4    a4     kt2    t4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU4G1    b4     kg2    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; bottom switch, as the reference's XMRD
+XU4G2    b4     kg2    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU4G3    b4     kg2    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU4G4    b4     kg2    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU4R     m4a_2  kr2    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the off strings at vrest from their middle
 
 *------------------------------------------------------------------------------
-* Leg k3, 8 x 10 nA
+* Leg k3, 8 x 10 nA, three strings of three cells
 *------------------------------------------------------------------------------
-XU8C     ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU8T     a8     vnr    m8_0   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU8_1    m8_0   vnr    m8_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU8_2    m8_1   vnr    m8_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU8_3    m8_2   vnr    m8_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU8_4    m8_3   vnr    m8_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU8_5    m8_4   vnr    m8_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU8_6    m8_5   vnr    s8     vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU8S     s8     k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU9C     ton    vnrc   a9     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU9T     a9     vnr    m9_0   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU9_1    m9_0   vnr    m9_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU9_2    m9_1   vnr    m9_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU9_3    m9_2   vnr    m9_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU9_4    m9_3   vnr    m9_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU9_5    m9_4   vnr    m9_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU9_6    m9_5   vnr    s9     vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU9S     s9     k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU10C    ton    vnrc   a10    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU10T    a10    vnr    m10_0  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU10_1   m10_0  vnr    m10_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU10_2   m10_1  vnr    m10_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU10_3   m10_2  vnr    m10_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU10_4   m10_3  vnr    m10_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU10_5   m10_4  vnr    m10_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU10_6   m10_5  vnr    s10    vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU10S    s10    k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU11C    ton    vnrc   a11    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU11T    a11    vnr    m11_0  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU11_1   m11_0  vnr    m11_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU11_2   m11_1  vnr    m11_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU11_3   m11_2  vnr    m11_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU11_4   m11_3  vnr    m11_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU11_5   m11_4  vnr    m11_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU11_6   m11_5  vnr    s11    vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU11S    s11    k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU12C    ton    vnrc   a12    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU12T    a12    vnr    m12_0  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU12_1   m12_0  vnr    m12_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU12_2   m12_1  vnr    m12_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU12_3   m12_2  vnr    m12_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU12_4   m12_3  vnr    m12_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU12_5   m12_4  vnr    m12_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU12_6   m12_5  vnr    s12    vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU12S    s12    k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU13C    ton    vnrc   a13    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU13T    a13    vnr    m13_0  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU13_1   m13_0  vnr    m13_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU13_2   m13_1  vnr    m13_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU13_3   m13_2  vnr    m13_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU13_4   m13_3  vnr    m13_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU13_5   m13_4  vnr    m13_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU13_6   m13_5  vnr    s13    vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU13S    s13    k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU14C    ton    vnrc   a14    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU14T    a14    vnr    m14_0  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU14_1   m14_0  vnr    m14_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU14_2   m14_1  vnr    m14_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU14_3   m14_2  vnr    m14_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU14_4   m14_3  vnr    m14_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU14_5   m14_4  vnr    m14_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU14_6   m14_5  vnr    s14    vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU14S    s14    k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
-XU15C    ton    vnrc   a15    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum drain on ton
-XU15T    a15    vnr    m15_0  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU15_1   m15_0  vnr    m15_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 480 um2 for 0.31 % sigma
-XU15_2   m15_1  vnr    m15_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU15_3   m15_2  vnr    m15_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU15_4   m15_3  vnr    m15_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU15_5   m15_4  vnr    m15_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU15_6   m15_5  vnr    s15    vss  sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU15S    s15    k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source switch
+XU8C1    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42       ; unit cascode finger, drain stripe shared in pairs
+XU8C2    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C3    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C4    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C5    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C6    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C7    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C8    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8A_1   t8     vnr    m8a_1  vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88        ; 540 um2, 0.29 % sigma
+XU8A_2   m8a_1  vnr    m8a_2  vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
+XU8A_3   m8a_2  vnr    b8     vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
+XU8B_1   t8     vnr    m8b_1  vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
+XU8B_2   m8b_1  vnr    m8b_2  vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
+XU8B_3   m8b_2  vnr    b8     vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
+XU8C_1   t8     vnr    m8c_1  vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
+XU8C_2   m8c_1  vnr    m8c_2  vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
+XU8C_3   m8c_2  vnr    b8     vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
+XU8S1    a8     kt3    t8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; unit switch, one for each 10 nA
+XU8S2    a8     kt3    t8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8S3    a8     kt3    t8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8S4    a8     kt3    t8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8S5    a8     kt3    t8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8S6    a8     kt3    t8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8S7    a8     kt3    t8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8S8    a8     kt3    t8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8G1    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; bottom switch, as the reference's XMRD
+XU8G2    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8G3    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8G4    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8G5    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8G6    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8G7    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8G8    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU8R     m8a_1  kr3    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; taps at a third and two thirds, averaging near half
+XU8R2    m8b_2  kr3    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the off strings at vrest from their middle
+
+*------------------------------------------------------------------------------
+* Rest level of the off strings
+*------------------------------------------------------------------------------
+* Two devices in series on vnr, the lower one 1.7 times as long, hold their
+* joint near VT ln 2.7 plus the upper one's DIBL share, whatever vnr,
+* because the lower one carries in its linear region what the upper one
+* carries in saturation. The level, near 36 mV at 27 C, was set from the
+* on-times right after a change of k at tt, ss_cold and ff_hot. Forced from
+* a stiff source instead, the on-times moved by about 1 % for each mV of
+* vrest, so the weak drive is kept on purpose.
+XRG1     vrest  vnr    rg     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=17.125 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; lower branch, L = 34.25
+XRG2     rg     vnr    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=17.125 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRU      vdd    vnr    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; upper branch, L = 20, about 1 nA
+XCV      vrest  vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                  ; 0.2 pF
+
+*------------------------------------------------------------------------------
+* Switch order of each leg
+*------------------------------------------------------------------------------
+* kd is k late by a few ns. kt = k or kd closes the top switch first and
+* opens it last, kg = k and kd closes the bottom switch last and opens it
+* first, and the rest switch takes kr, the inverse of kt.
+* bit k0
+XD0P1    kdn0   k0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58          ; long pair, slow edge into the delay
+XD0N1    kdn0   k0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD0C     kdn0   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                       ; about 30 fF, delay of kd
+XD0P2    kd0    kdn0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD0N2    kd0    kdn0   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA0P1    kn0    k0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA0P2    kn0    kd0    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA0N1    kn0    k0     an0    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA0N2    an0    kd0    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA0P3    kg0    kn0    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA0N3    kg0    kn0    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO0P1    op0    k0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO0P2    kr0    kd0    op0    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO0N1    kr0    k0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO0N2    kr0    kd0    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO0P3    kt0    kr0    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO0N3    kt0    kr0    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit k1
+XD1P1    kdn1   k1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58          ; long pair, slow edge into the delay
+XD1N1    kdn1   k1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1C     kdn1   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                       ; about 30 fF, delay of kd
+XD1P2    kd1    kdn1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD1N2    kd1    kdn1   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA1P1    kn1    k1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA1P2    kn1    kd1    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA1N1    kn1    k1     an1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA1N2    an1    kd1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA1P3    kg1    kn1    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA1N3    kg1    kn1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO1P1    op1    k1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO1P2    kr1    kd1    op1    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO1N1    kr1    k1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO1N2    kr1    kd1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO1P3    kt1    kr1    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO1N3    kt1    kr1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit k2
+XD2P1    kdn2   k2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58          ; long pair, slow edge into the delay
+XD2N1    kdn2   k2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2C     kdn2   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                       ; about 30 fF, delay of kd
+XD2P2    kd2    kdn2   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD2N2    kd2    kdn2   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2P1    kn2    k2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA2P2    kn2    kd2    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA2N1    kn2    k2     an2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2N2    an2    kd2    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2P3    kg2    kn2    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA2N3    kg2    kn2    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO2P1    op2    k2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO2P2    kr2    kd2    op2    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO2N1    kr2    k2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO2N2    kr2    kd2    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO2P3    kt2    kr2    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO2N3    kt2    kr2    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit k3
+XD3P1    kdn3   k3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58          ; long pair, slow edge into the delay
+XD3N1    kdn3   k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD3C     kdn3   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                       ; about 30 fF, delay of kd
+XD3P2    kd3    kdn3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD3N2    kd3    kdn3   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA3P1    kn3    k3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA3P2    kn3    kd3    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA3N1    kn3    k3     an3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA3N2    an3    kd3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA3P3    kg3    kn3    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XA3N3    kg3    kn3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO3P1    op3    k3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO3P2    kr3    kd3    op3    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO3N1    kr3    k3     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO3N2    kr3    kd3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO3P3    kt3    kr3    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XO3N3    kt3    kr3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *------------------------------------------------------------------------------
 * Wire loads (estimate)
 *------------------------------------------------------------------------------
-Cw_ton     ton    vss 3f
-Cw_vnr     vnr    vss 10f
-Cw_vnrc    vnrc   vss 5f
-Cw_k0      k0     vss 2f
-Cw_k1      k1     vss 2f
-Cw_k2      k2     vss 2f
-Cw_k3      k3     vss 2f
-Cw_a1      a1     vss 0.5f
-Cw_s1      s1     vss 0.5f
-Cw_a2      a2     vss 0.5f
-Cw_s2      s2     vss 0.5f
-Cw_a3      a3     vss 0.5f
-Cw_s3      s3     vss 0.5f
-Cw_a4      a4     vss 0.5f
-Cw_s4      s4     vss 0.5f
-Cw_a5      a5     vss 0.5f
-Cw_s5      s5     vss 0.5f
-Cw_a6      a6     vss 0.5f
-Cw_s6      s6     vss 0.5f
-Cw_a7      a7     vss 0.5f
-Cw_s7      s7     vss 0.5f
-Cw_a8      a8     vss 0.5f
-Cw_s8      s8     vss 0.5f
-Cw_a9      a9     vss 0.5f
-Cw_s9      s9     vss 0.5f
-Cw_a10     a10    vss 0.5f
-Cw_s10     s10    vss 0.5f
-Cw_a11     a11    vss 0.5f
-Cw_s11     s11    vss 0.5f
-Cw_a12     a12    vss 0.5f
-Cw_s12     s12    vss 0.5f
-Cw_a13     a13    vss 0.5f
-Cw_s13     s13    vss 0.5f
-Cw_a14     a14    vss 0.5f
-Cw_s14     s14    vss 0.5f
-Cw_a15     a15    vss 0.5f
-Cw_s15     s15    vss 0.5f
+Cw_ton   ton    vss 3f
+Cw_a1    a1     vss 1f
+Cw_a2    a2     vss 1f
+Cw_a4    a4     vss 1f
+Cw_a8    a8     vss 1f
+Cw_vrest vrest  vss 1f
+Cw_kt0   kt0    vss 1f
+Cw_kg0   kg0    vss 1f
+Cw_kr0   kr0    vss 1f
+Cw_kt1   kt1    vss 1f
+Cw_kg1   kg1    vss 1f
+Cw_kr1   kr1    vss 1f
+Cw_kt2   kt2    vss 1f
+Cw_kg2   kg2    vss 1f
+Cw_kr2   kr2    vss 1f
+Cw_kt3   kt3    vss 1f
+Cw_kg3   kg3    vss 1f
+Cw_kr3   kr3    vss 1f
 
 .ends nanobias_ontime

@@ -114,6 +114,7 @@ def main():
     cells = "".join(f".include {path}\n" for path in leaf_cells())
     body = body.replace("$ROOT", str(ROOT))
     folder = Path(args.folder or ROOT / "build" / "runs" / f"{deck.stem}_{args.process}_{args.temp:g}_{args.vdd:g}")
+    folder = folder.resolve()
     restored = ""
     if args.tempco:
         from nanobias import tempco

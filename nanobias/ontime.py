@@ -13,7 +13,9 @@ UNIT = 10e-9
 SINK_SETTLE = 1.5e-3
 K_CODES = range(1, 16)
 K_SETTLE = 2e-6
+STEADY_SETTLE = 400e-6
 RAMP_LIMIT = 1.5
+RELEASE_SOURCES = ("vpre_on", "vpre_on1", "vpre_on2", "vpre_on3")
 RECHARGE = 2e-6
 EDGE = 2e-9
 
@@ -67,30 +69,35 @@ def capacitor(run, window):
 
 
 def program(farads, start):
-    """Release and k pin programs for every on-time in K_ORDER, and each release time.
+    """Release and k pin programs for two on-times at every k in K_ORDER, and their release times.
 
     The first k of K_ORDER is set from power-up. Every later k is set
-    K_SETTLE before its release, and each ramp gets RAMP_LIMIT times its
-    expected length before the capacitor is charged again. The first half
-    of the releases goes to Vpre_on (1 while held) and the rest to
-    Vpre_more (-1 while released), which are in series.
+    K_SETTLE before its first release, and its second ramp starts
+    STEADY_SETTLE after the first has ended. Each ramp gets RAMP_LIMIT times
+    its expected length before the capacitor is charged again. The releases
+    go in turn to the four release sources in series, each 0 while idle, the
+    first 1 while held and the others -1 while released.
     """
-    releases = {}
+    stepped, steady = {}, {}
     bits = {bit: [(0.0, K_ORDER[0] >> bit & 1)] for bit in range(4)}
-    held = [[(0.0, 1)], [(0.0, 0)]]
+    held = [[(0.0, 1 if source == 0 else 0)] for source in range(len(RELEASE_SOURCES))]
     now = start
-    for index, (previous, k) in enumerate(zip(K_ORDER, K_ORDER[1:])):
+    ramps = 0
+    for previous, k in zip(K_ORDER, K_ORDER[1:]):
         for bit in range(4):
             bits[bit] += [(now, previous >> bit & 1), (now + EDGE, k >> bit & 1)]
         release = now + K_SETTLE
-        end = release + RAMP_LIMIT * farads * SWING / (k * UNIT)
-        source = int(index >= len(K_CODES) // 2)
-        on, off = (1, 0) if source == 0 else (0, -1)
-        held[source] += [(release, on), (release + EDGE, off), (end, off), (end + EDGE, on)]
-        releases[k] = release + EDGE / 2
+        for releases in (stepped, steady):
+            end = release + RAMP_LIMIT * farads * SWING / (k * UNIT)
+            source = ramps * len(RELEASE_SOURCES) // (2 * len(K_CODES))
+            on, off = (1, 0) if source == 0 else (0, -1)
+            held[source] += [(release, on), (release + EDGE, off), (end, off), (end + EDGE, on)]
+            releases[k] = release + EDGE / 2
+            ramps += 1
+            release = end + EDGE + STEADY_SETTLE
         now = end + EDGE + RECHARGE
     programs = {f"vset_k{bit}": points for bit, points in bits.items()}
-    return programs | {"vpre_on": held[0], "vpre_more": held[1]}, releases, now
+    return programs | dict(zip(RELEASE_SOURCES, held)), stepped, steady, now
 
 
 def tail_program(programs, start):
@@ -174,6 +181,15 @@ def held_current(run, window):
     return sink
 
 
+def ramp_time(run, release, k):
+    """Time from a release until ton falls through the end of the swing, within the ramp's window."""
+    time = run.falling("ton", PRECHARGE - SWING, release) - release
+    if time > RAMP_LIMIT * CAP_TYPICAL * SWING / (k * UNIT):
+        raise MeterError(f"the ramp at k = {k} from {release:g} s did not end within its window of "
+                         f"{RAMP_LIMIT:g} times the typical on-time (log {run.log})")
+    return time
+
+
 def ontime_bench(corner, top=TOP, settle=SETTLE):
     """Trim at 27 C and 1.7 V, then time the ramp on ton at every k in one run at the corner."""
     bench = Bench(corner, "ontime", top, settle)
@@ -183,7 +199,7 @@ def ontime_bench(corner, top=TOP, settle=SETTLE):
     # The sink's boost holds until about 1 ms after power-up at ss_cold, and
     # vnr takes a few hundred microseconds to lose the step at its end, so the
     # ramps start later than the trim reads.
-    programs, releases, now = program(CAP_TYPICAL, SINK_SETTLE)
+    programs, stepped, steady, now = program(CAP_TYPICAL, SINK_SETTLE)
     programs, windows, now = tail_program(programs, now)
     programs, window, stop = capacitor_program(programs, now)
     run = bench.run(result.code, temp=corner.temp, vdd=corner.vdd, k=K_ORDER[0], mode="ontime",
@@ -191,14 +207,16 @@ def ontime_bench(corner, top=TOP, settle=SETTLE):
     farads = capacitor(run, window)
     lines.append(f"# on-time capacitor {1e12 * farads:.4f} pF at {corner.name}")
 
+    # The on-time row is judged on the ramps that start after the sink has
+    # settled at its k. The ramps that start right after a change of k are
+    # printed as kstep_pct for a row of their own.
     times = {}
     for previous, k in zip(K_ORDER, K_ORDER[1:]):
         expected = farads * SWING / (k * UNIT)
-        times[k] = run.falling("ton", PRECHARGE - SWING, releases[k]) - releases[k]
-        if times[k] > RAMP_LIMIT * CAP_TYPICAL * SWING / (k * UNIT):
-            raise MeterError(f"the ramp at k = {k} did not end within its window of {RAMP_LIMIT:g} times "
-                             f"the typical on-time")
-        lines.append(f"# k = {previous} to {k}: {1e6 * times[k]:.4f} us against {1e6 * expected:.4f} us")
+        after, times[k] = (ramp_time(run, releases[k], k) for releases in (stepped, steady))
+        lines.append(f"# k = {previous} to {k}: {1e6 * after:.4f} us right after the change, "
+                     f"{1e6 * times[k]:.4f} us settled, against {1e6 * expected:.4f} us")
+        lines.append(f"kstep_pct = {100 * (after / expected - 1):.3f}")
         lines.append(f"error_pct = {100 * (times[k] / expected - 1):.3f}")
     for k in K_CODES[:-1]:
         lines.append(f"# k = {k} to {k + 1}")

@@ -22,5 +22,5 @@ def segments(core):
 def test_every_segment_has_its_noise_resistor():
     core = loopnet.subckt(loopnet.CORE.read_text(), "nanobias_core")
     noise = {tuple(line.split()[1:3]) for line in NOISE.read_text().splitlines() if line.startswith("Rnoise")}
-    assert len(segments(core)) == 35
+    assert len(segments(core)) == 31
     assert noise == segments(core)

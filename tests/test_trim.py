@@ -325,9 +325,11 @@ def test_ontime_bench_on_standin_at_cold_corner(tmp_path):
     capacitor = next(line for line in lines if "on-time capacitor" in line)
     assert float(capacitor.split()[3]) == pytest.approx(2.23e3 * (31.47 + 0.245) ** 2 * 1e-6, rel=1e-3)
     errors = [float(match[2]) for match in map(FIGURE.match, lines) if match and match[1] == "error_pct"]
+    after = [float(match[2]) for match in map(FIGURE.match, lines) if match and match[1] == "kstep_pct"]
     steps = [float(match[2]) for match in map(FIGURE.match, lines) if match and match[1] == "step_pct"]
     sink = standin_current(12) * 0.973 / TARGET
     assert errors == pytest.approx([100 * (1 / sink - 1)] * 15, abs=0.03)
+    assert after == pytest.approx([100 * (1 / sink - 1)] * 15, abs=0.03)
     assert steps == pytest.approx([100 / (k + 1) for k in range(1, 15)], abs=0.03)
 
 
@@ -479,21 +481,34 @@ def test_order_steps_across_the_whole_range_first():
     assert sorted(K_ORDER[1:]) == list(range(1, 16))
 
 
+def released(programs, time):
+    """Sum of the four release sources in series, 1 while the capacitor is held."""
+    return sum(level(programs[name], time) for name in ("vpre_on", "vpre_on1", "vpre_on2", "vpre_on3"))
+
+
 def test_program_sets_each_k_before_its_release_and_holds_between_ramps():
     farads, start = 2e-12, 1e-3
-    programs, releases, stop = program(farads, start)
-    assert set(programs) == {"vset_k0", "vset_k1", "vset_k2", "vset_k3", "vpre_on", "vpre_more"}
+    programs, stepped, steady, stop = program(farads, start)
+    assert set(programs) == {"vset_k0", "vset_k1", "vset_k2", "vset_k3", "vpre_on", "vpre_on1", "vpre_on2",
+                             "vpre_on3"}
     assert all(len(" ".join(f"{t:.10g} {v:g}" for t, v in points)) < 900 for points in programs.values())
-    held = lambda time: level(programs["vpre_on"], time) + level(programs["vpre_more"], time)
-    for k, release in releases.items():
-        code = sum(round(level(programs[f"vset_k{bit}"], release)) << bit for bit in range(4))
-        assert code == k
+    for k in range(1, 16):
         ramp = 1.5 * farads * 0.5 / (k * 10e-9)
-        assert held(release - 1e-9) == pytest.approx(1) and held(release + 2e-9) == pytest.approx(0)
-        assert held(release + ramp - 1e-9) == pytest.approx(0)
-        assert held(release + ramp + 3e-9) == pytest.approx(1)
-    assert releases[15] == pytest.approx(start + 2e-6 + 1e-9)
-    assert stop > max(releases.values()) + 1.5 * farads * 0.5 / (8 * 10e-9)
+        assert steady[k] == pytest.approx(stepped[k] + ramp + 400e-6, abs=5e-9)
+        for release in (stepped[k], steady[k]):
+            code = sum(round(level(programs[f"vset_k{bit}"], release)) << bit for bit in range(4))
+            assert code == k
+            assert released(programs, release - 1e-9) == pytest.approx(1)
+            assert released(programs, release + 2e-9) == pytest.approx(0)
+            assert released(programs, release + ramp - 1e-9) == pytest.approx(0)
+            assert released(programs, release + ramp + 3e-9) == pytest.approx(1)
+    previous = {k: K_ORDER[index] for index, k in enumerate(K_ORDER[1:])}
+    for k, release in stepped.items():
+        change = release - 2e-6 - 1e-9
+        before = sum(round(level(programs[f"vset_k{bit}"], change - 1e-9)) << bit for bit in range(4))
+        assert before == previous[k]
+    assert stepped[15] == pytest.approx(start + 2e-6 + 1e-9)
+    assert stop > max(steady.values()) + 1.5 * farads * 0.5 / (8 * 10e-9)
 
 
 #------------------------------------------------------------------------------
@@ -551,11 +566,11 @@ def test_held_current_reads_the_sink_and_refuses_garbage():
 
 
 def test_tail_program_sets_k_15_and_sweeps_then_holds_ton():
-    programs, releases, start = program(2e-12, 1e-3)
+    programs, _, _, start = program(2e-12, 1e-3)
     tail, windows, stop = tail_program(programs, start)
     assert set(tail) == set(programs) | {"vpre"}
     assert all(len(" ".join(f"{t:.10g} {v:g}" for t, v in points)) < 900 for points in tail.values())
-    held = lambda time: level(tail["vpre_on"], time) + level(tail["vpre_more"], time)
+    held = lambda time: released(tail, time)
     code = lambda time: sum(round(level(tail[f"vset_k{bit}"], time)) << bit for bit in range(4))
     assert code(start - 1e-9) == K_ORDER[-1] and code(windows["sides"][0][0]) == 15
     ends = [(0.8, 0.3), (0.3, 0.8), (0.8, 0.3)]

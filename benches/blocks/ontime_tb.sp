@@ -17,7 +17,7 @@
 Vdd      vdd     0       {vdd}
 Vss      vss     0       0
 Iref     vdd     itrim   10n
-Ven      en_src  0       0
+Ven      en_src  0       {vdd}
 Ren      en_src  rep_en  1k
 Vk0      k0_src  0       {b0*vdd}
 Vk1      k1_src  0       {b1*vdd}
@@ -69,17 +69,24 @@ Vcm      cm      0       DC 0.55 AC 1
 set num_threads=1
 option numdgt=7
 
-* capacitance at this corner
-ac lin 1 1k 1k
-let cap = abs(imag(i(vcm))) / (2 * pi * 1k)
-let csink = abs(imag(i(vt2))) / (2 * pi * 1k)
-set capval = "$&cap"
-echo "capacitor = $&cap  sink on ton2 at k = 15 = $&csink"
+* capacitance at this corner, at the rates of the k = 1 and k = 15 ramps
+* Below about 1 kHz, the pole of vnr on its 10 nA diode, the sink reads
+* several times more, which a ramp of 100 us or less never sees.
+ac lin 1 10k 10k
+let capvalue = abs(imag(i(vcm))) / (2 * pi * 10k)
+let csinklow = abs(imag(i(vt2))) / (2 * pi * 10k)
+set capval = "$&capvalue"
+set lowval = "$&csinklow"
+ac lin 1 100k 100k
+let csinkhigh = abs(imag(i(vt2))) / (2 * pi * 100k)
+echo "capacitor = $capval  sink on ton2 at k = 15 = $lowval at 10 kHz, $&csinkhigh at 100 kHz"
 
 * sink current at both ends of the ramp, k = 15
 op
 let ihigh = i(vt2)
 set highval = "$&ihigh"
+let ratiopct = (-ihigh / (7.5 * i(vor)) - 1) * 100
+echo "k = 15 sink at 0.55 V against 7.5 times the replica ratio_pct = $&ratiopct"
 alterparam vheld = 0.3
 reset
 op
