@@ -14,6 +14,7 @@ TARGET = 20e-9
 FIT_CODES = (8, 24)
 CARRY = (15, 16)
 TOLERANCE = 0.0015
+FURTHER_READS = 3
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.7
@@ -74,19 +75,28 @@ def trim(meter, first=FIT_CODES[0]):
     candidates = {code for code in (nearest - 1, nearest, nearest + 1) if code in CODES}
     if candidates & set(CARRY):
         candidates |= set(CARRY)
-    candidates = sorted(candidates)
-    for code in candidates:
+    for code in sorted(candidates):
         read(code)
-    best = min(candidates, key=lambda code: abs(readings[code] - TARGET))
+
+    # Both neighbours of the best code, so that no unread code beside it is better
+    for _ in range(FURTHER_READS):
+        best = min(readings, key=lambda code: abs(readings[code] - TARGET))
+        missing = [code for code in (best - 1, best + 1) if code in CODES and code not in readings]
+        if not missing:
+            break
+        for code in missing:
+            read(code)
+    else:
+        raise TrimRejected(f"part rejected: the best code still moved after {FURTHER_READS} further readings")
 
     # Acceptance
-    # The smallest step read is taken as the local step, so that one wide step
-    # (a carry) cannot widen the acceptance for the codes beside it.
-    steps = {code: (readings[code + 1] - readings[code]) / TARGET for code in candidates if code + 1 in candidates}
-    falling = [code for code, step in steps.items() if step <= 0]
+    # The smaller step beside the best code is taken as the local step, so that
+    # a wide step (a carry) on one side cannot widen the acceptance.
+    steps = {code: (readings[code + 1] - readings[code]) / TARGET for code in readings if code + 1 in readings}
+    falling = sorted(code for code, step in steps.items() if step <= 0)
     if falling:
         raise TrimRejected(f"part rejected: the replica does not rise from code {falling[0]} to code {falling[0] + 1}")
-    step = min(steps.values())
+    step = min(steps[code] for code in (best - 1, best) if code in steps)
     residual = readings[best] / TARGET - 1
     limit = step / 2 + TOLERANCE
     if abs(residual) > limit:

@@ -110,7 +110,7 @@ def test_best_code_past_the_carry_is_found():
     meter = RecordingMeter("trim_past_carry.txt")
     result = trim(meter)
     assert round(result.fitted) == 17
-    assert meter.asked == [8, 24, 15, 16, 17, 18]
+    assert meter.asked == [8, 24, 15, 16, 17, 18, 14]
     assert result.code == 15
 
 
@@ -146,6 +146,26 @@ def test_fitted_code_at_1p15_pct_is_recoded():
     assert meter.read(16) / TARGET - 1 == pytest.approx(0.0115, abs=1e-5)
     assert result.code == 15
     assert result.residual == pytest.approx(-0.00507, abs=5e-5)
+
+
+def test_narrow_carry_does_not_narrow_the_acceptance_of_other_codes():
+    meter = RecordingMeter("trim_narrow_carry.txt")
+    result = trim(meter)
+    assert round(result.fitted) == 17
+    assert meter.asked == [8, 24, 15, 16, 17, 18, 19]
+    assert result.code == 18
+    assert result.residual == pytest.approx(0.00748, abs=1e-5)
+    assert result.step == pytest.approx(0.01529, abs=1e-5)
+
+
+def test_best_code_that_keeps_moving_is_rejected():
+    # Codes 8 and 24 place the target at code 10, but every other code puts it at code 20.
+    law = {8: 0.5 * TARGET, 24: 4.5 * TARGET}
+    meter = LawMeter(1.0)
+    meter.read = lambda code: meter.asked.append(code) or law.get(code, TARGET * (1 + 0.0165 * (code - 20)))
+    with pytest.raises(TrimRejected, match="still moved after 3 further readings"):
+        trim(meter)
+    assert meter.asked == [8, 24, 9, 10, 11, 12, 13, 14]
 
 
 def test_best_reading_1p15_pct_off_at_mid_code_is_rejected():
