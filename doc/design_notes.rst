@@ -380,3 +380,61 @@ switch off.
 Off strings floating at both ends keep their charge between changes of k,
 but start with none at power-up. The first change of k then collapsed vnr
 and read an on-time of +4750 %, so this was dropped.
+
+41. The top switch opened first and the strings filled from vss
+===============================================================
+
+On a shared k edge the top switch, whose source sits near 0.15 V, turned
+off at a higher gate voltage than the bottom switch. The strings went on
+conducting into their collapsed drain and filled from vss to about twice
+their running charge, vrest fell from 37 mV to 3 mV and vnr by 9 mV, and
+both recovered over tens of microseconds. A delayed copy of each k bit now
+orders the switches, so the bottom switch opens before the top one and
+closes after it.
+
+42. Channel charge of the top switch
+====================================
+
+At L = 2 each top switch finger left about 4 fC in its string as it opened,
+and vrest dipped by 30 mV at every change of k. The top switches and the
+reference's copy XMRS are now at minimum length, which narrowed the on-time
+error after a change of k from -2.58 % to +2.35 % down to -1.98 % to +1.54 %
+at tt in benches/blocks/kstep_tb.sp.
+
+43. A stiff rest level is worse than the weak generator
+=======================================================
+
+With an ideal source for vrest the on-times moved about 1 % per mV of vrest,
+and a change of k pushed vnr up by 5 mV to 8 mV, because a string gives
+electrons to a stiff node faster than it spreads them along its 120 um
+channel. The weak generator is kept on purpose, and off strings rest from a
+tap at half their length.
+
+44. Floating off strings drift
+==============================
+
+With no rest path at all, leakage moved the charge held in the off strings
+and the first on-time after a change read 34 % short. The rest path stays.
+
+45. The rest level that ss_cold and ff_hot want differs
+=======================================================
+
+ss_cold wants a lower vrest and ff_hot a higher one, and only a lower
+generator branch between 2 x 17.05 um and 2 x 17.18 um passes both, so the
+on-times right after a change of k meet 3 % with under 0.1 % to spare at
+ss_cold (ontime bench, 2.92 %). The row ontime_k_step judges them at the
+three corners, and a mismatch sample outside CI read -3.64 %. A rest level
+that tracks the charge-equivalent level over process, temperature and
+supply, or isolated strings with a keeper of a time constant well over
+100 us, would remove the dependence. The settled on-times, which the row
+ontime judges, are started 400 us after the change.
+
+46. A narrow carry rejected a good part
+=======================================
+
+Mismatch sample 19 at tt read a carry step of 0.99 % from code 15 to 16,
+and the trim took that smallest step read as the local step for its best
+code 18, which sits between steps of 1.53 % and 1.62 %. The part was
+rejected at +0.75 % against a limit of 0.64 %. The trim now reads both
+neighbours of its best code and takes the smaller step beside it as the
+local step, which still rejects a 1.15 % residual beside a wide carry.

@@ -8,79 +8,127 @@ adaptive on-time control. It runs from the harvester's I/O rail, 1.5 V to
 1.9 V, over 0 C to 70 C, next to the converter's gate drivers on the same rail.
 
 The reference current is the sum of a subthreshold beta-multiplier PTAT loop
-and a VGS/R CTAT loop (66 % PTAT at typical), so it is flat over temperature
-before trim. A 5-bit binary-weighted mirror DAC scales the sum by -25.6 % to
-+25.6 % in steps of 1.65 %. A cascoded NMOS and PMOS mirror fans it out to
-the outputs, and a dedicated NMOS reference feeds the coded on-time sink.
+and a VGS/R CTAT loop built on a regular-VT nfet_01v8 near 0.4 V. With the
+resistor's temperature coefficient in place the CTAT current alone is nearly
+flat, so the sum is 9.7 % PTAT at typical and stays within about 1 % of its
+27 C value from 0 C to 70 C before trim. A 5-bit binary-weighted mirror DAC
+scales the sum by -25.6 % to +25.6 % in steps of 1.65 %. A cascoded NMOS and
+PMOS mirror fans it out to the outputs, and a dedicated NMOS reference with a
+start-up boost feeds the coded on-time sink. The core and trim DAC are drawn
+as one common-centroid layout (doc/layout_core.png).
 
 ```
               trim0..4                           rep_en                 k0..3
                   |                                 |                      |
   +---------+  +--v-----------------+  itrim  +----v----------+ vnr   +---v------------+
   | startup |->| core               |-------->| mirror        |------>| ontime         |--> ton
-  |         |<-| PTAT + CTAT loops, |  10 nA  | NMOS ref x2,  | vnrc  | 1,2,4,8 units  |  k x 10 nA
-  +---------+  | trim DAC, decaps   |         | PMOS ref, 5 x |       | of 10 nA       |
-   kick, sense +--------------------+         +--+--+--+--+--++       +----------------+
+  |         |<-| PTAT + CTAT loops, |  10 nA  | NMOS ref x2,  | vnrc  | 1,2,4,8 legs   |  k x 10 nA
+  +---------+  | trim DAC, decaps   |         | PMOS ref, 5 x |       | of 10 nA, rest |
+   kick, sense +--------------------+         | sink ref,boost|       | level          |
+                                              +--+--+--+--+--++       +----------------+
                                                out0 out1 out2 out3 rep
 ```
 
 ## 1 Results
 
-The figures below come from one run of `.ci/run` (`signoff run
-signoff/nanobias.toml`, 1401 s on 8 cores) on the schematic with estimated
-wire loads, at the typical corner and as the worst over the typical, slow
-(ss, 1.5 V, 0 C) and fast (ff, 1.9 V, 70 C) corners. No layout is drawn yet,
-so no figure is from an extracted netlist, and no figure is from the model,
-which is not built yet. signoff/pending lists every figure not yet met and
-every part not yet built.
+The figures below come from one run of `.ci/run` on a clean clone of commit
+a49d18a, on 8 cores. In every bench the core and trim DAC are the netlist
+extracted from the drawn layout (capacitance only), and the start-up, mirror
+and on-time sink are schematics with estimated wire loads, which signoff
+reports as "met on the schematic". No figure comes from the model, which is
+not built yet. The rows are judged at typical (tt, 1.7 V, 27 C), slow (ss,
+1.5 V, 0 C, high resistors and capacitors) and fast (ff, 1.9 V, 70 C, low
+resistors and capacitors), and the mismatch rows on 20 fixed seeds at
+typical. The table is spec/table.md of `signoff run signoff/nanobias.toml`
+in that run, as signoff wrote it.
 
-| row | figure | at typical | worst over corners | limit |
-|---|---|---|---|---|
-| trimmed output, each output, 0.2 V to VDD - 0.9 V | trim.error_pct | +0.12 % | +0.68 % (ff, trimmed at 27 C, 1.7 V) | ±3 % |
-| trimmed output, 20 mismatch samples at typical | trim.error_pct | see worst | +1.48 % (sample 12) | ±3 % |
-| drift from 0 C to 70 C after trim | drift.drift_pct | -0.24 % | -0.40 % (ss) | -20 % to +30 % |
-| line, 1.5 V to 1.9 V | line.change_pct | 0.56 % | 0.69 % (ss) | ±1 % |
-| ripple, 100 mV, 1 MHz through 10 Ohm | ripple.shift_pct | 1.16 % | 1.16 % (tt) | ±2 % |
-| start-up, ramps of 10 us and 1 ms | startup.settle_us | 364 us | 406 us (ss) | 500 us |
-| DAC range down and up | dac.down_pct, dac.up_pct | 25.56 %, 25.63 % | 25.5 % (ss) | at least 25 % |
-| DAC step | dac.step_pct | 1.670 % | 1.673 % (ss) | at most 1.7 % |
-| on-time, k = 1 to 15, after trim | ontime.error_pct | +0.82 % | +2.10 % (ss) | ±3 % |
-| on-time decrease per code | ontime.step_pct | 6.66 % | 6.66 % (ss) | at least 0 |
-| quiescent current | iq.iq_na | 88.7 nA | typical only | 120 nA |
-| gain margin of the self-bias loops | loop.margin_db | 9.3 dB | 9.2 dB (ss) | at least 6 dB |
-| output noise, 1 Hz to 10 kHz (stretch) | noise.noise_pct | 0.114 % | 0.115 % (ff) | 1 % |
-| model agreement; trim yield (stretch) | model.error_pct, model.yield_pct | not built | not built | ±1 %; at least 99 % |
-| logic bench, reset, flow slack and routing | logic.*, flow.* | not built | not built | 0 failures, 0 unknowns, no negative slack, 0 violations |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| each output after trim, from 0.2 V to VDD - 0.9 V | at least -3, at most 3 | 0.703 | % | tt | 0.701 | 0.703 | met on the schematic |
+| each output after the corner's own trim, 27 C and 1.7 V | at least -3, at most 3 | 0.703 | % | tt temp=27 vdd=1.7 | -0.077 | 0.703 | met on the schematic |
+| each output after the sample's own trim, typical | at least -3, at most 3 | 1.876 | % | tt sample 19 | -1.25 | 1.876 | met on the schematic |
+| each output from 0 to 70 C against its 27 C value, after trim | at least -20, at most 30 | -1.056 | % | ff_hot | -1.056 | 0.289 | met on the schematic |
+| each output from 1.5 to 1.9 V | at least -1, at most 1 | 0.58671 | % | ss_cold | 0.43154 | 0.58671 | met on the schematic |
+| mean shift of each output under 100 mV, 1 MHz supply ripple through 10 Ohm | at least -2, at most 2 | -0.36252 | % | ss_cold | -0.36252 | -0.051357 | met on the schematic |
+| each output within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 443.4 | us | ff_hot | 141.42 | 443.4 | met on the schematic |
+| code 0 below the mid-code current | at least 25 | 25.59 | % | tt | 25.59 | 25.604 | met on the schematic |
+| code 31 above the mid-code current | at least 25 | 25.586 | % | ss_cold | 25.586 | 25.605 | met on the schematic |
+| each code step, as a share of the mid-code current | at most 1.7 | 1.6785 | % | ss_cold | 1.6386 | 1.6785 | met on the schematic |
+| on-time at codes 1 to 15 against C dV / (k 10 nA), 2 pF from 0.8 V to 0.3 V, after trim | at least -3, at most 3 | 1.782 | % | ss_cold | -0.592 | 1.782 | met on the schematic |
+| decrease of the on-time from each code to the next | at least 0 | 6.588 | % | ss_cold | 6.588 | 49.913 | met on the schematic |
+| supply current less the delivered outputs, start-up included | at most 120 | 96.404 | nA | tt | 96.404 | 96.404 | met on the schematic |
+| gain margin of the core's self-bias loop, the peak loop gain below unity | at least 6 | 9.2025 | dB | ss_cold | 9.2025 | 17.243 | met on the schematic |
+| model against the extracted output current over 0 to 70 C | at least -1, at most 1 |  | % |  |  |  | not measured |
+| parts within 3 % after trim, 2000 mismatch samples | at least 99 |  | % |  |  |  | not measured (stretch) |
+| integrated output noise from 1 Hz to 10 kHz, rms | at most 1 | 0.10924 | % | ss_cold | 0.10808 | 0.10924 | met on the schematic (stretch) |
+| self-checking bench of nanobias_ctrl against its model | at most 0 |  |  |  |  |  | not measured |
+| outputs still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| on-time at codes 1 to 15 after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | 2.118 | % | tt sample 2 | -1.588 | 2.118 | met on the schematic |
+| on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | 2.923 | % | ss_cold | -2.637 | 2.923 | met on the schematic |
 
-The untrimmed mid-code output sits 2.3 % low at typical, 14.9 % low at the
-slow corner and 14.9 % high at the fast corner, where the trim picks codes 17,
-26 and 8. Over the 20 mismatch samples its sigma is 4.4 %, and after trim the
-outputs spread by 0.53 % (doc/datasheet.rst, section 5).
+The last two rows are the project's own. The on-time row is judged on ramps
+that start 400 us after a change of k. Ramps that start 2 us after a change
+of k are judged by ontime_k_step at the three corners and meet it with
+0.08 % to spare at ss_cold.
+
+The drawn core's own configuration, `signoff run signoff/nanobias_core.toml`,
+passes Magic's and KLayout's DRC with no error and netgen's LVS, and catches
+the planted missing contact. Its row core_drift, the untrimmed mid-code
+current from 27 C to 70 C with the resistor's coefficient restored, reads
+-1.051 % at ff_hot (limit 1 %) and stands in signoff/pending. The planted DAC fault of
+signoff/nanobias.toml fails trim_step as it must.
+
+The untrimmed mid-code replica sits 1.7 % low at typical, 13.6 % low at the
+slow corner and 14.9 % high at the fast corner (at 27 C and 1.7 V), where the
+trim picks codes 17, 25 and 8. Over the 20 mismatch samples its sigma is
+2.8 %, and after trim the outputs spread by 0.68 % (doc/datasheet.rst,
+section 5). Six corners that cross the locked ones were run once outside CI
+(doc/design_notes.rst, note 32): every trim and DAC step held, and the
+start-up missed 500 us at two of them.
+
+The sign-off of nanobias.toml took 1534 s of wall time and 10515 s of user
+CPU time, and nanobias_core.toml 366 s and 694 s, so 187 CPU minutes in all
+against a budget of 150 for the whole sign-off. The first circuit took 2145 s and
+9322 s of user time before this rework. The ontime bench, 23 runs of about
+225 s each, is the largest share. signoff/pending lists this with every
+other figure not yet met and every part not yet built.
 
 ## 2 Set-up
 
 The project needs ngspice 45 with libngspice, the SKY130 kit under
-`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and
-`signoff`, the project's sign-off command. Only a run of `signoff run` whose
-last line is `SIGNOFF PASS` is signed off.
+`$PDK_ROOT`, Magic and netgen, GNU time, Python 3 with numpy, scipy,
+matplotlib, gdstk and pytest, and `signoff`, the project's sign-off command.
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
     make          # whole circuit through the production trim at typical, each output printed
-    make check    # pytest, then signoff run on every configuration in signoff/
+    make check    # pytest, the layout, then signoff run on every configuration in signoff/
+    make layout   # build/gds/nanobias_core.gds from layout/nanobias_core.py
+    make plots    # datasheet plots from the last sign-off run and the built layout
 
-`make check` is the test command that CI runs (`.ci/run`). It prints
-signoff/pending and the wall time of each sign-off run, and fails when
+`make check` is the test command that CI runs (`.ci/run`). It prints the wall
+and CPU time of each sign-off run and signoff/pending, and fails when
 signoff says FAIL. `make gmid` remakes the gm/ID tables in doc/gmid.csv.
+
+The trim, drift, ontime and core benches include a run-time copy of the
+kit's res_xhigh_po with its temperature coefficient folded into its
+expression (nanobias/tempco.py), because ngspice drops the coefficient of
+the kit's behavioural resistor. The plain decks (line, ripple, startup, iq,
+dac, loop, noise) run the kit's model as it is.
 
 ## 3 Files
 
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level nanobias.spice |
-| benches/ | ngspice decks, the trim fixture and block testbenches |
-| nanobias/ | production trim, meters, command benches, gm/ID sweep |
-| signoff/ | configuration, copy of the locked limits, pending list |
-| tests/ | pytest, with tests/cases/ for own inputs |
-| doc/ | design review, design notes, gm/ID tables |
+| layout/ | gdstk script of the core and trim DAC, and its picture |
+| benches/ | ngspice decks, the command benches' fixture and block testbenches |
+| nanobias/ | production trim, meters, command benches, resistor copy, gm/ID sweep |
+| signoff/ | configurations, copy of the locked limits, pending list |
+| tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for planted faults |
+| doc/ | datasheet, design review, design notes, gm/ID tables, plots |
 
 The production trim serves a tester as well as the benches:
 
