@@ -8,7 +8,7 @@ from pathlib import Path
 
 from nanobias.drift import TEMPS
 from nanobias.kit import ROOT
-from nanobias.meter import CODE_SETTLE, SETTLE, TOP, Bench, MeterError, ReplicaMeter
+from nanobias.meter import SETTLE, TOP, Bench, MeterError, ReplicaMeter
 from nanobias.trim import CARRY, TRIM_TEMP, TRIM_VDD, bench_command
 
 LEAVES = ("nanobias_startup", "nanobias_core", "nanobias_mirror", "nanobias_ontime")
@@ -25,7 +25,7 @@ def missing_cells(netlist):
 def mid_code(bench, temp, vdd):
     """Mean replica current of the two carry codes after one power-up."""
     powered = bench.power_up(CARRY[0], temp=temp, vdd=vdd, rep_en=1)
-    meter = ReplicaMeter(powered, CODE_SETTLE)
+    meter = ReplicaMeter(powered)
     return sum(meter.read(code) for code in CARRY) / len(CARRY)
 
 
