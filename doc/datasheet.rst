@@ -62,7 +62,9 @@ plus 0.15 % of 20 nA. A fitted code outside 0 to 31, a missing, garbled or
 absurd reading, a replica that does not rise with the code, or a best
 reading outside the acceptance rejects the part, and no code is written.
 The command benches use the same procedure with ngspice as the meter, in one
-powered run at 27 C and 1.7 V with 0.6 ms after each change of code.
+run at 27 C and 1.7 V with 0.6 ms after each change of code. That run starts
+from the operating point at full supply, and from a power-up where that
+point fails or leaves an output off.
 
 4. Characteristics
 ==================

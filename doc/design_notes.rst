@@ -309,8 +309,16 @@ with both ranges above 25.3 %. The start-up at the untrimmed code 16 missed
 settled in 539 us and the sink in 669 us after the 1 ms ramp, and with ss
 at 70 C the slowest output took 531 us. The sink's boost is timed from
 power-up, so after a 1 ms ramp it ends before the core runs at full
-current. Both cases are listed in signoff/pending. The ontime bench was not
-run at the crossed corners.
+current. Both cases are listed in signoff/pending.
+
+The ontime bench was run once at the same six corners after the change of
+note 47 (``signoff sim`` with the same configuration, one corner a run).
+The settled on-times met 3 % at all six, the worst 2.026 % with ss and low
+resistors. The on-times right after a change of k, which ontime_k_step
+judges, read 3.814 % at sf, 0 C and 1.5 V and 3.252 % with ss and low
+resistors, and came within 0.2 % of the limit with ss at 70 C (-2.963 %)
+and fs at 70 C (-2.867 %). The rest level of the off strings is the cause
+(note 45). Both misses are listed.
 
 33. False res_xhigh_po state in the core testbench
 ==================================================
@@ -438,3 +446,30 @@ code 18, which sits between steps of 1.53 % and 1.62 %. The part was
 rejected at +0.75 % against a limit of 0.64 %. The trim now reads both
 neighbours of its best code and takes the smaller step beside it as the
 local step, which still rejects a 1.15 % residual beside a wide carry.
+
+47. Power-ups took most of the sign-off time
+============================================
+
+The whole sign-off took 187 CPU minutes against a budget of 150. The run
+statistics of libngspice (rusage) for one ontime run at tt showed about
+6000 Newton iterations, some 17 s of CPU, in the first 20 us of every
+power-up, with 111 of 402 time points rejected while the supply turns the
+circuit on. Ramps of 1 us to 100 us did not help. With the 1 us step limit
+each further millisecond cost about 8 s to 11 s. The trim, drift and core
+benches, and the trim inside the ontime bench, now start from the operating
+point at full supply (about 400 iterations) and take 2.5 us steps. Their
+figures came out the same to the last printed digit at tt, ss_cold and
+ff_hot, and the worst of the 20 mismatch samples after trim moved from
+1.876 % to 1.875 %. A start that fails, or leaves an output outside 1 nA to
+100 nA, falls back to the power-up. The startup bench still judges the ramp.
+
+48. The on-time run keeps its power-up and its 1 us step
+========================================================
+
+With a 2.5 us step limit the first on-time at ff_hot read 0.6 % longer and
+the others moved by up to 0.2 %, so the on-time run keeps 1 us. Started
+from the operating point, with the first ramp 0.2 ms in, the on-times moved
+by at most 0.04 %, but the run took 155 s of CPU against 129 s, because from
+the fourth millisecond on each time point needed 3.0 to 3.5 Newton
+iterations instead of 2.4. The on-time run therefore still powers up and
+waits 1.5 ms.

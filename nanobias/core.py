@@ -23,8 +23,8 @@ def missing_cells(netlist):
 
 
 def mid_code(bench, temp, vdd):
-    """Mean replica current of the two carry codes after one power-up."""
-    powered = bench.power_up(CARRY[0], temp=temp, vdd=vdd, rep_en=1)
+    """Mean replica current of the two carry codes in one run."""
+    powered = bench.settle_up(CARRY[0], temp=temp, vdd=vdd, rep_en=1)
     meter = ReplicaMeter(powered)
     return sum(meter.read(code) for code in CARRY) / len(CARRY)
 

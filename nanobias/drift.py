@@ -16,11 +16,11 @@ def drift_bench(corner, top=TOP, settle=SETTLE):
     result, powered = trim_replica(bench)
     lines = [f"# {bench.corner}"] + describe(result)
 
-    # One power-up for each temperature, because ngspice cannot change the
+    # One run for each temperature, because ngspice cannot change the
     # temperature inside a transient.
     base = read_outputs(powered, result.code)
     for temp in TEMPS:
-        run = bench.power_up(result.code, temp=temp, vdd=TRIM_VDD).last
+        run = bench.settle_up(result.code, temp=temp, vdd=TRIM_VDD).last
         for output in OUTPUTS:
             current = run.mean(output)
             lines.append(f"# {output} at {temp:g} C reads {1e9 * current:.4f} nA, "

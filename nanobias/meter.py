@@ -25,12 +25,15 @@ LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 OUTPUTS = ("out0", "out1", "out2", "out3")
 AMMETERS = {"out0": "vout0", "out1": "vout1", "out2": "vout2", "out3": "vout3", "rep": "vrep"}
 SETTLE = 1.5e-3
+OPERATING_SETTLE = 0.2e-3
 LONGEST = 1.0
 # The replica settles with a time constant near 65 us after a code step at
 # tt, so 0.6 ms leaves it within 0.01 %.
 CODE_SETTLE = 0.6e-3
 WINDOW = 100e-6
-STEP = 1e-6
+# Readings of settled currents come out the same to 0.01 % with a 1 us step
+# limit (trim and drift benches at tt, ss_cold and ff_hot), at half the cost.
+STEP = 2.5e-6
 HOLD = 0.5
 
 PRECHARGE = 0.8
@@ -332,11 +335,12 @@ class Bench:
         self.powered = None
 
     def start(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", stop, step, halt=None,
-              programs=None):
+              programs=None, settled=False):
         """Set up one transient from power-up and run it to stop, or to a halt at time halt.
 
         programs maps a fixture source to the (time, value) points of its PWL
-        for this run.
+        for this run. settled=True starts from the operating point at full
+        supply instead of the supply ramp.
         """
         if code not in CODES or k not in range(16):
             raise ValueError(f"code {code} or k {k} out of range")
@@ -356,6 +360,8 @@ class Bench:
         for source, points in (programs or {}).items():
             values = " ".join(f"{time:.10g} {value:g}" for time, value in points)
             session.command(f"alter @{source}[pwl] = [ {values} ]")
+        if settled:
+            session.command(f"alter @vsupply[pwl] = [ 0 {vdd:.12g} {LONGEST:g} {vdd:.12g} ]")
 
         # Set the temperature after the reset, because the reset restores the deck's .temp.
         session.command(f"option temp={temp:.12g}")
@@ -364,7 +370,8 @@ class Bench:
                         + " ton")
         if halt is not None:
             session.command(f"stop when time > {halt:.12g}")
-        return session.command(f"tran {step:.6g} {stop:.12g} 0 {step:.6g} uic", halts=halt is not None)
+        initial = "" if settled else " uic"
+        return session.command(f"tran {step:.6g} {stop:.12g} 0 {step:.6g}{initial}", halts=halt is not None)
 
     def waves(self, temp, start=0.0):
         """Waveforms of the transient so far, from start on."""
@@ -410,8 +417,39 @@ class Bench:
         self.powered.segment(0.0, self.settle)
         return self.powered
 
+    def settle_up(self, code, *, temp, vdd, rep_en=0, step=STEP):
+        """Start the part from its operating point at full supply, as it stands long after power-up.
+
+        The readings match those after a power-up and cost a fraction of it,
+        because most of a power-up goes into the first microseconds of the
+        supply ramp. An operating point that fails, or that leaves an output
+        outside 1 nA to 100 nA, is replaced by a power-up. The startup bench
+        judges the ramp itself.
+        """
+        try:
+            printed = self.start(code, temp=temp, vdd=vdd, rep_en=rep_en, stop=LONGEST, step=step,
+                                 halt=OPERATING_SETTLE, settled=True)
+            check_temperature(printed, temp, self.session.log.name)
+            powered = Powered(self, temp, step)
+            check_on(powered.segment(0.0, OPERATING_SETTLE), OUTPUTS + (("rep",) if rep_en else ()))
+        except MeterError as error:
+            self.session.log.write(f"* {error}\n* so the part is powered up instead\n")
+            return self.power_up(code, temp=temp, vdd=vdd, rep_en=rep_en, step=step)
+        self.powered = powered
+        return powered
+
     def close(self):
         self.session.close()
+
+
+def check_on(run, outputs, start=0.0, end=None):
+    """Raise unless each output's mean current from start to end lies within 1 nA to 100 nA."""
+    end = run.time[-1] if end is None else end
+    for output in outputs:
+        current = run.integral(output, start, end) / (end - start)
+        if not LOWEST <= current <= HIGHEST:
+            raise MeterError(f"{output} carries {current:.4g} A from {start:g} s to {end:g} s, so the core is "
+                             f"off or at a false state (log {run.log})")
 
 
 def check_temperature(printed, temp, log):

@@ -11,6 +11,9 @@ from nanobias.trim import bench_command, describe, trim_replica
 
 UNIT = 10e-9
 SINK_SETTLE = 1.5e-3
+# The ramps keep a 1 us step limit. With 2.5 us the first on-time at ff_hot
+# read 0.6 % longer.
+RAMP_STEP = 1e-6
 K_CODES = range(1, 16)
 K_SETTLE = 2e-6
 STEADY_SETTLE = 400e-6
@@ -203,7 +206,7 @@ def ontime_bench(corner, top=TOP, settle=SETTLE):
     programs, windows, now = tail_program(programs, now)
     programs, window, stop = capacitor_program(programs, now)
     run = bench.run(result.code, temp=corner.temp, vdd=corner.vdd, k=K_ORDER[0], mode="ontime",
-                    stop=stop, programs=programs)
+                    stop=stop, programs=programs, step=RAMP_STEP)
     farads = capacitor(run, window)
     lines.append(f"# on-time capacitor {1e12 * farads:.4f} pF at {corner.name}")
 

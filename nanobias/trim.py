@@ -123,7 +123,7 @@ def trim_replica(bench, temp=TRIM_TEMP, vdd=TRIM_VDD):
     Returns the result and the powered run, which holds the part at the
     trim's temperature and supply for further readings.
     """
-    powered = bench.power_up(FIT_CODES[0], temp=temp, vdd=vdd, rep_en=1)
+    powered = bench.settle_up(FIT_CODES[0], temp=temp, vdd=vdd, rep_en=1)
     return trim(ReplicaMeter(powered)), powered
 
 

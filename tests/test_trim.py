@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from nanobias.drift import drift_bench
 from nanobias.kit import header
-from nanobias.meter import (CODE_SETTLE, Bench, Corner, MeterError, ReplicaMeter, Run, StreamMeter, TableMeter,
-                            check_reading, parse_reading)
+from nanobias.meter import (CODE_SETTLE, OPERATING_SETTLE, Bench, Corner, MeterError, ReplicaMeter, Run,
+                            StreamMeter, TableMeter, check_on, check_reading, parse_reading)
 from nanobias.ontime import (K_ORDER, capacitor, capacitor_program, held_current, node_capacitance,
                              ontime_bench, program, tail_program)
 from nanobias.trim import TARGET, TrimRejected, read_outputs, trim, trim_bench
@@ -478,6 +478,49 @@ def test_replaced_powered_run_fails(tmp_path):
     with pytest.raises(MeterError, match="replaced"):
         first.advance(10e-6)
     bench.close()
+
+
+def latched(folder):
+    """The stand-in with a start-up latch that only the supply ramp sets, so its operating point is off."""
+    latch = ("Ckick    vdd       run  10p\n"
+             "Rrun     run       vss  1meg\n"
+             "Brun     vss       run  I={2e-6*u(v(run,vss)-0.5)}\n")
+    text = STANDIN.read_text().replace("*u(v(vdd,vss)-1.2)}", "*u(v(vdd,vss)-1.2)*u(v(run,vss)-0.5)}")
+    path = folder / "latched.spice"
+    path.write_text(text.replace(".ends nanobias", latch + ".ends nanobias"))
+    return path
+
+
+def test_settled_start_reads_as_a_power_up(tmp_path):
+    bench = Bench(corner(tmp_path), "settled", STANDIN, settle=300e-6)
+    settled = bench.settle_up(12, temp=27.0, vdd=1.7, rep_en=1)
+    assert settled.now == pytest.approx(OPERATING_SETTLE, abs=3e-6)
+    assert settled.last.mean("rep") == pytest.approx(standin_current(12), rel=1e-4)
+    assert ReplicaMeter(settled).read(20) == pytest.approx(standin_current(20), rel=1e-4)
+    assert "powered up instead" not in Path(bench.session.log.name).read_text()
+    bench.close()
+
+
+def test_settled_start_of_a_part_that_needs_the_ramp_falls_back_to_a_power_up(tmp_path):
+    bench = Bench(corner(tmp_path), "settled", latched(tmp_path), settle=300e-6)
+    powered = bench.settle_up(12, temp=27.0, vdd=1.7, rep_en=1)
+    assert powered.now == pytest.approx(300e-6, abs=3e-6)
+    assert powered.last.mean("rep") == pytest.approx(standin_current(12), rel=1e-4)
+    bench.close()
+    log = Path(bench.session.log.name).read_text()
+    assert "off or at a false state" in log
+    assert "so the part is powered up instead" in log
+
+
+def test_check_on_needs_every_output_on():
+    time = np.linspace(0.0, 100e-6, 11)
+    on, off = np.full(11, 20e-9), np.full(11, 0.2e-9)
+    for waves in ({"vout0": on, "vout1": off}, {"vout0": off, "vout1": on}):
+        with pytest.raises(MeterError, match="false state"):
+            check_on(Run(time, waves, "log"), ("out0", "out1"))
+    check_on(Run(time, {"vout0": on, "vout1": on}, "log"), ("out0", "out1"))
+    with pytest.raises(MeterError, match="false state"):
+        check_on(Run(time, {"vout0": np.full(11, 150e-9)}, "log"), ("out0",))
 
 
 def test_overlong_command_fails(tmp_path):

@@ -118,6 +118,12 @@ expression (nanobias/tempco.py), because ngspice drops the coefficient of
 the kit's behavioural resistor. The plain decks (line, ripple, startup, iq,
 dac, loop, noise) run the kit's model as it is.
 
+The trim, drift and core benches, and the trim inside the ontime bench,
+start the part from its operating point at full supply with a 2.5 us step
+limit, and power it up where that point fails or leaves an output off. The
+on-time run itself powers the part up and keeps a 1 us step limit
+(doc/design_notes.rst, notes 47 and 48).
+
 ## 3 Files
 
 | folder | contents |
