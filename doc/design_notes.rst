@@ -462,6 +462,7 @@ figures came out the same to the last printed digit at tt, ss_cold and
 ff_hot, and the worst of the 20 mismatch samples after trim moved from
 1.876 % to 1.875 %. A start that fails, or leaves an output outside 1 nA to
 100 nA, falls back to the power-up. The startup bench still judges the ramp.
+The whole sign-off then took 111 CPU minutes (.ci/run at commit 874aeb8).
 
 48. The on-time run keeps its power-up and its 1 us step
 ========================================================

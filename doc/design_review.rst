@@ -72,8 +72,10 @@ The first review found ten faults, R1 to R10.
      - CI time was counted at half its value.
      - serious
      - One powered run per temperature, codes stepped inside it, and all
-       on-times programmed into one transient.
-     - make check prints the wall and CPU time of each sign-off run.
+       on-times programmed into one transient. The reading benches start
+       from the operating point (design notes 47).
+     - make check prints the wall and CPU time of each sign-off run. The
+       .ci/run of commit 874aeb8 took 111 CPU minutes of sign-off.
    * - R7
      - .ac and .noise from a false operating point pass falsely, and the
        resistor is silent in .noise.
@@ -224,4 +226,6 @@ T1 to T7.
      - minor
      - The first circuit's sign-off run was timed before the rework:
        2145 s wall and 9322 s of user CPU on 8 cores.
-     - make check prints the wall and CPU time of each sign-off run.
+     - make check prints the wall and CPU time of each sign-off run. The
+       sign-off took 187 CPU minutes at commit a49d18a and 111 at commit
+       874aeb8.

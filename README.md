@@ -32,7 +32,7 @@ as one common-centroid layout (doc/layout_core.png).
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-a49d18a, on 8 cores. In every bench the core and trim DAC are the netlist
+874aeb8, on 8 cores. In every bench the core and trim DAC are the netlist
 extracted from the drawn layout (capacitance only), and the start-up, mirror
 and on-time sink are schematics with estimated wire loads, which signoff
 reports as "met on the schematic". No figure comes from the model, which is
@@ -46,7 +46,7 @@ in that run, as signoff wrote it.
 |---|---|---|---|---|---|---|---|
 | each output after trim, from 0.2 V to VDD - 0.9 V | at least -3, at most 3 | 0.703 | % | tt | 0.701 | 0.703 | met on the schematic |
 | each output after the corner's own trim, 27 C and 1.7 V | at least -3, at most 3 | 0.703 | % | tt temp=27 vdd=1.7 | -0.077 | 0.703 | met on the schematic |
-| each output after the sample's own trim, typical | at least -3, at most 3 | 1.876 | % | tt sample 19 | -1.25 | 1.876 | met on the schematic |
+| each output after the sample's own trim, typical | at least -3, at most 3 | 1.875 | % | tt sample 19 | -1.25 | 1.875 | met on the schematic |
 | each output from 0 to 70 C against its 27 C value, after trim | at least -20, at most 30 | -1.056 | % | ff_hot | -1.056 | 0.289 | met on the schematic |
 | each output from 1.5 to 1.9 V | at least -1, at most 1 | 0.58671 | % | ss_cold | 0.43154 | 0.58671 | met on the schematic |
 | mean shift of each output under 100 mV, 1 MHz supply ripple through 10 Ohm | at least -2, at most 2 | -0.36252 | % | ss_cold | -0.36252 | -0.051357 | met on the schematic |
@@ -86,15 +86,18 @@ slow corner and 14.9 % high at the fast corner (at 27 C and 1.7 V), where the
 trim picks codes 17, 25 and 8. Over the 20 mismatch samples its sigma is
 2.8 %, and after trim the outputs spread by 0.68 % (doc/datasheet.rst,
 section 5). Six corners that cross the locked ones were run once outside CI
-(doc/design_notes.rst, note 32): every trim and DAC step held, and the
-start-up missed 500 us at two of them.
+(doc/design_notes.rst, note 32): every trim, DAC step and settled on-time
+held, the start-up missed 500 us at two of them, and the on-times right
+after a change of k missed 3 % at two.
 
-The sign-off of nanobias.toml took 1534 s of wall time and 10515 s of user
-CPU time, and nanobias_core.toml 366 s and 694 s, so 187 CPU minutes in all
-against a budget of 150 for the whole sign-off. The first circuit took 2145 s and
-9322 s of user time before this rework. The ontime bench, 23 runs of about
-225 s each, is the largest share. signoff/pending lists this with every
-other figure not yet met and every part not yet built.
+The sign-off of nanobias.toml took 1027 s of wall time and 6534 s of user
+CPU time, and nanobias_core.toml 44 s and 115 s, so 111 CPU minutes in all
+against a budget of 150 for the whole sign-off. Before the reading benches
+started from the operating point (doc/design_notes.rst, note 47) it took
+187 CPU minutes, and the first circuit 9322 s of user time. The ontime
+bench is the largest share, 23 runs that each spend most of their time in
+the on-time transient with its 1 us step limit. signoff/pending lists every
+figure not yet met and every part not yet built.
 
 ## 2 Set-up
 
