@@ -442,9 +442,9 @@ class Bench:
         self.session.close()
 
 
-def check_on(run, outputs, start=0.0, end=None):
-    """Raise unless each output's mean current from start to end lies within 1 nA to 100 nA."""
-    end = run.time[-1] if end is None else end
+def check_on(run, outputs):
+    """Raise unless each output's mean current over the run lies within 1 nA to 100 nA."""
+    start, end = run.time[0], run.time[-1]
     for output in outputs:
         current = run.integral(output, start, end) / (end - start)
         if not LOWEST <= current <= HIGHEST:
