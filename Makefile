@@ -8,7 +8,7 @@ TIME    ?= /usr/bin/time
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/gds/nanobias_core.gds
 
-.PHONY: all trim check test layout signoff gmid plots clean
+.PHONY: all trim check test layout signoff gmid plots logic flow clean
 
 all: trim
 
@@ -39,6 +39,14 @@ signoff: $(GDS)
 
 gmid:
 	$(PYTHON) -m nanobias.gmid
+
+# code register in Icarus, testbench and reset test
+logic:
+	$(PYTHON) -m nanobias.logic --bench
+
+# stock OpenROAD flow of the code register, figures from its final reports
+flow:
+	$(TIME) -f "time of flow: %e s wall, %U s user, %S s system" $(PYTHON) flow/run.py
 
 # datasheet plots from the last sign-off run and the built layout
 plots: $(GDS)

@@ -474,3 +474,51 @@ by at most 0.04 %, but the run took 155 s of CPU against 129 s, because from
 the fourth millisecond on each time point needed 3.0 to 3.5 Newton
 iterations instead of 2.4. The on-time run therefore still powers up and
 waits 1.5 ms.
+
+49. The drawn core drifted 1.05 % at ff_hot
+===========================================
+
+With the PTAT sum copy at l = 13 (a stack of two) the drawn core's
+untrimmed mid-code current fell 1.051 % from 27 C to 70 C at ff_hot, against
+the 1.0 % of the temperature budget, while ss_cold at 0 C read -0.677 %.
+The share of note 29 was balanced on the core testbench's schematic, and
+the drawn core read through the replica needs a little more. The copy was
+shortened in the schematic and the layout script together, and the core
+bench was run at tt, ss_cold and ff_hot for each length (``signoff sim
+signoff/nanobias_core.toml core``). At l = 12.5 ff_hot read -0.940 % at
+70 C and ss_cold -0.717 % at 0 C, at l = 12.1 -0.847 % and -0.751 %, and at
+l = 11.8 -0.773 % and -0.778 %, where the two ends balance. The copy is now
+at l = 11.8, a PTAT share of 10.3 % at tt by the model bench, and tt reads
+-0.443 % at 0 C and -0.183 % at 70 C.
+
+50. The first noise model left out the loop's pole
+===================================================
+
+The model's first noise form, flicker / f plus a white floor, read
+0.066 % rms at ss_cold where the noise deck read 0.109 %. The spectrum of
+out0 falls as 1 / f to about 40 Hz, stays near 0.4 pA/rtHz from the
+resistors, and rolls off above about 1.5 kHz, so a fit without the roll-off
+put the floor far too low. The model now divides both terms by one pole,
+fitted on a log scale, and its integral from 1 Hz to 10 kHz lies within
+0.5 % of the integral of the .noise points at tt.
+
+51. A threshold altered in a halted transient had no effect
+===========================================================
+
+The model bench moves each matched group by its devices' own threshold
+sigma with alter on the BSIM4 instance parameter delvto. Altered in a
+halted transient, the value read back changed but no current moved,
+because ngspice applies delvto when it sets the device up for a run. The
+bench now applies the alter after the reset and before the transient
+starts from the operating point, which moved out0 by 1.53 % for 2 mV on
+its seven stack devices at tt.
+
+52. Reset at time 0 in Icarus
+=============================
+
+A testbench that gave rst_n its low value in its declaration produced no
+falling edge, so k stayed unknown until the first clock edge even though
+the reset is asynchronous. Both testbenches now drive rst_n low with a
+nonblocking assignment at time 0, so the register's process already waits
+for the edge. A synchronous reset fails the reset test with 72 unknown
+outputs, because the converter's clock may not run while reset is held.

@@ -90,10 +90,10 @@ XMB4B    mb4    vcp     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=20   a
 *------------------------------------------------------------------------------
 * With the resistor's temperature coefficient in place, VGS3 / RC falls only
 * 3 % from 27 C to 70 C, so about 10 % PTAT flattens the sum. The corners want
-* 9 % at tt, 5.5 % at ss with high and 13 % at ff with low resistors, and
-* 9.7 % holds all three within 1 % from 0 C to 70 C.
-XMSPA    sps    vn1     spm    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=13   ad=0.29   as=0.29   pd=2.58   ps=2.58   ; stack of two, 0.077 of M1, 9.7 % PTAT at tt
-XMSPB    spm    vn1     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=13   ad=0.29   as=0.29   pd=2.58   ps=2.58
+* 9 % at tt, 5.5 % at ss with high and 13 % at ff with low resistors. In the
+* drawn core 10.3 % balances ss at 0 C against ff at 70 C, both within 0.8 %.
+XMSPA    sps    vn1     spm    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=11.8 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; stack of two, 0.085 of M1, 10.3 % PTAT at tt
+XMSPB    spm    vn1     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=11.8 ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMSPC    vps    vcn     sps    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; cascode
 XMSC_0   scs    va      vss    vss  sky130_fd_pr__nfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; one M3 unit, half the loop current
 XMSCC    vps    vcn     scs    vss  sky130_fd_pr__nfet_01v8_lvt w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; cascode at the density of MC3

@@ -127,9 +127,9 @@ CTAT = {"d": [nmos(4, 8, "vss", "vss", "vss")],
         "s": [nmos(4, 8, "scs", "va", "vss")]}               # XMSC_0
 CTAT_ROW = "dmsmd"
 
-PTAT_COPY = {"d": [nmos(0.5, 13, "vss", "vss", "vss", True)],
-             "a": [nmos(0.5, 13, "sps", "vn1", "spm", True)],   # XMSPA in halves
-             "b": [nmos(0.5, 13, "spm", "vn1", "vss", True)]}   # XMSPB in halves
+PTAT_COPY = {"d": [nmos(0.5, 11.8, "vss", "vss", "vss", True)],
+             "a": [nmos(0.5, 11.8, "sps", "vn1", "spm", True)],   # XMSPA in halves
+             "b": [nmos(0.5, 11.8, "spm", "vn1", "vss", True)]}   # XMSPB in halves
 PTAT_COPY_ROW = "dabbad"
 
 NSUM = {"3": [nmos(4, 2, "vctat", "vcn", "n3s", True)],      # XMC3 in halves

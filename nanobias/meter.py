@@ -312,13 +312,18 @@ class Run:
 class Bench:
     """The fixture around a nanobias top level in one ngspice session."""
 
-    def __init__(self, corner, name, top=TOP, settle=SETTLE, cells=()):
-        """cells are schematics of leaf cells that the netlist lacks, included after it."""
+    def __init__(self, corner, name, top=TOP, settle=SETTLE, cells=(), probes=(), fixture=FIXTURE):
+        """cells are schematics of leaf cells that the netlist lacks, included after it.
+
+        probes are further vectors that every run saves, such as inner node
+        voltages (xdut.xcore.va) or source currents (vhold#branch).
+        """
         self.corner = corner
         self.settle = settle
+        self.probes = tuple(probes)
         folder = Path(corner.folder)
         folder.mkdir(parents=True, exist_ok=True)
-        files = (corner.header, corner.netlist, *cells, Path(top), FIXTURE)
+        files = (corner.header, corner.netlist, *cells, Path(top), Path(fixture))
         for path in files:
             if not Path(path).is_file():
                 raise MeterError(f"{path} is missing")
@@ -335,7 +340,7 @@ class Bench:
         self.powered = None
 
     def start(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", stop, step, halt=None,
-              programs=None, settled=False):
+              programs=None, settled=False, alters=()):
         """Set up one transient from power-up and run it to stop, or to a halt at time halt.
 
         programs maps a fixture source to the (time, value) points of its PWL
@@ -362,12 +367,14 @@ class Bench:
             session.command(f"alter @{source}[pwl] = [ {values} ]")
         if settled:
             session.command(f"alter @vsupply[pwl] = [ 0 {vdd:.12g} {LONGEST:g} {vdd:.12g} ]")
+        for command in alters:
+            session.command(f"alter {command}")
 
         # Set the temperature after the reset, because the reset restores the deck's .temp.
         session.command(f"option temp={temp:.12g}")
         session.command("delete all")
         session.command("save " + " ".join(f"{ammeter}#branch" for ammeter in (*AMMETERS.values(), "vpre"))
-                        + " ton")
+                        + " ton" + "".join(f" {probe}" for probe in self.probes))
         if halt is not None:
             session.command(f"stop when time > {halt:.12g}")
         initial = "" if settled else " uic"
@@ -379,6 +386,8 @@ class Bench:
         time = session.vector("time")
         waves = {ammeter: session.vector(f"{ammeter}#branch") for ammeter in (*AMMETERS.values(), "vpre")}
         waves["ton"] = session.vector("ton")
+        for probe in self.probes:
+            waves[probe] = session.vector(probe)
         keep = time >= start
         if start > 0:
             keep[max(np.flatnonzero(keep)[0] - 1, 0)] = True
@@ -403,21 +412,22 @@ class Bench:
             raise MeterError(f"the transient ended at {run.time[-1]:g} s, short of {stop:g} s (log {run.log})")
         return run
 
-    def power_up(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", step=STEP):
+    def power_up(self, code, *, temp, vdd, rep_en=0, k=0, volts=HOLD, mode="hold", step=STEP, alters=()):
         """Power the part up at one temperature and keep it powered, as a tester does.
 
         The transient halts at the settle time. Powered.set changes pins and
         output voltages, and Powered.advance runs on from where the last
         segment ended. Only one powered run lives in a bench at a time.
+        alters are alter commands (without the word) applied before the run.
         """
         printed = self.start(code, temp=temp, vdd=vdd, rep_en=rep_en, k=k, volts=volts, mode=mode,
-                             stop=LONGEST, step=step, halt=self.settle)
+                             stop=LONGEST, step=step, halt=self.settle, alters=alters)
         check_temperature(printed, temp, self.session.log.name)
         self.powered = Powered(self, temp, step)
         self.powered.segment(0.0, self.settle)
         return self.powered
 
-    def settle_up(self, code, *, temp, vdd, rep_en=0, step=STEP):
+    def settle_up(self, code, *, temp, vdd, rep_en=0, k=0, step=STEP, alters=()):
         """Start the part from its operating point at full supply, as it stands long after power-up.
 
         The readings match those after a power-up and cost a fraction of it,
@@ -427,14 +437,14 @@ class Bench:
         judges the ramp itself.
         """
         try:
-            printed = self.start(code, temp=temp, vdd=vdd, rep_en=rep_en, stop=LONGEST, step=step,
-                                 halt=OPERATING_SETTLE, settled=True)
+            printed = self.start(code, temp=temp, vdd=vdd, rep_en=rep_en, k=k, stop=LONGEST, step=step,
+                                 halt=OPERATING_SETTLE, settled=True, alters=alters)
             check_temperature(printed, temp, self.session.log.name)
             powered = Powered(self, temp, step)
             check_on(powered.segment(0.0, OPERATING_SETTLE), OUTPUTS + (("rep",) if rep_en else ()))
         except MeterError as error:
             self.session.log.write(f"* {error}\n* so the part is powered up instead\n")
-            return self.power_up(code, temp=temp, vdd=vdd, rep_en=rep_en, step=step)
+            return self.power_up(code, temp=temp, vdd=vdd, rep_en=rep_en, k=k, step=step, alters=alters)
         self.powered = powered
         return powered
 
