@@ -522,3 +522,29 @@ the reset is asynchronous. Both testbenches now drive rst_n low with a
 nonblocking assignment at time 0, so the register's process already waits
 for the edge. A synchronous reset fails the reset test with 72 unknown
 outputs, because the converter's clock may not run while reset is held.
+
+53. Icarus runs once in a process
+=================================
+
+A second transient with d_cosim in the same libngspice session printed only
+"This VVP simulation has already run and can not be reused" and
+"mismatched XSPICE/co-simulator output counts: 4/0", and k stayed at 0 with
+no error. The cosim bench therefore trims in a separate bench on the plain
+fixture, runs the register's transient once, and fails when its log holds
+either message. XSPICE messages arrive on stdout, which the meter's error
+scan does not read, so the bench checks its own log.
+
+54. The co-simulation wrapper needs a timescale
+===============================================
+
+Icarus under d_cosim advances in ticks of the time unit. Without a
+timescale the unit is 1 s, and in a trial deck the register never reset.
+The wrapper sets 1 ns / 1 ps and is compiled ahead of the register, which
+takes the same unit.
+
+55. An analog clock cut every step
+==================================
+
+A 1 MHz PULSE clock through an ADC bridge took 59,753 time points against
+2,208 for a digital d_pwm clock, because every analog edge is a breakpoint.
+The cosim fixture's clock is digital.
