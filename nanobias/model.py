@@ -139,6 +139,10 @@ class Dac:
     def gain(self, code):
         return self.current(code) / self.current(MID_CODE)
 
+    def mid_code(self):
+        """Current at code 15.5 on the line through codes 8 and 24, as the trim's report takes it."""
+        return self.current(8) + (self.current(24) - self.current(8)) * (15.5 - 8) / 16
+
     def step(self):
         """Mean step from code to code, as a share of the mid-code current."""
         return (self.current(31) - self.current(0)) / 31 / self.current(MID_CODE)
@@ -229,7 +233,10 @@ class ModelMeter:
 
 @dataclass
 class Part:
-    """One model part: untrimmed mid-code replica error, code, and errors after trim (None if rejected)."""
+    """One model part: untrimmed mid-code replica error, code, and errors after trim (None if rejected).
+
+    The mid code is 15.5 on the line through codes 8 and 24.
+    """
 
     untrimmed: float
     code: int = None
@@ -289,7 +296,7 @@ def monte_carlo(dac, mismatch, sink_ratio, samples=2000, seed=1, limit=LIMIT):
         source = 1 + mismatch.sink_source * random.standard_normal()
         reference = 1 + mismatch.sink_reference * random.standard_normal()
         units = 1 + mismatch.sink_unit * random.standard_normal(len(k)) / np.sqrt(k)
-        part = Part(dac.current(MID_CODE) * core * replica / TARGET - 1)
+        part = Part(dac.mid_code() * core * replica / TARGET - 1)
         parts.append(part)
         try:
             part.code = trim(ModelMeter(dac, core * replica)).code

@@ -3,9 +3,10 @@
 # Offset and spread before and after trim
 #------------------------------------------------------------------------------
 """Reads the trim bench's logs of a sign-off run and tabulates, for each run,
-the untrimmed mid-code replica error and the trimmed output errors.
+the untrimmed mid-code replica error and the trimmed output errors, with a
+last row for the model bench's mismatch parts at tt.
 
-Usage: python3 -m nanobias.report [FOLDER]   (default build/signoff/nanobias/spec/trim)
+Usage: python3 -m nanobias.report [SPEC_FOLDER]   (default build/signoff/nanobias/spec)
 """
 import re
 import statistics
@@ -50,6 +51,23 @@ def collect(folder):
     return {log.parent.name: parse(log.read_text(), str(log)) for log in logs}
 
 
+MODEL_PARTS = re.compile(r"^# (\d+) of (\d+) model parts trimmed, codes (\d+) to (\d+)$", re.M)
+MODEL_UNTRIMMED = re.compile(r"^# model untrimmed mid code ([-+0-9.]+) % mean, ([0-9.]+) % sigma$", re.M)
+MODEL_TRIMMED = re.compile(r"^# model trimmed outputs ([-+0-9.]+) % mean, ([0-9.]+) % sigma, worst ([-+0-9.]+) %$", re.M)
+
+
+def model_row(text, name="model log"):
+    """The table's row for the model's mismatch parts, from the model bench's log at tt."""
+    found = [pattern.findall(text) for pattern in (MODEL_PARTS, MODEL_UNTRIMMED, MODEL_TRIMMED)]
+    if any(len(matches) != 1 for matches in found):
+        raise ReportError(f"{name}: no single model parts, untrimmed and trimmed line")
+    (trimmed, samples, low, high), (untrimmed_mean, untrimmed_sigma), (mean, sigma, worst) = (
+        matches[0] for matches in found)
+    return (f"| model parts at tt ({samples}, {trimmed} trimmed) | {float(untrimmed_mean):+.2f} | "
+            f"{float(untrimmed_sigma):.2f} | {low} to {high} | {float(mean):+.2f} | {float(sigma):.2f} | "
+            f"{float(worst):+.2f} |")
+
+
 def table(runs):
     lines = ["| runs | untrimmed mean % | untrimmed sigma % | codes | trimmed mean % | trimmed sigma % | trimmed worst % |",
              "|---|---|---|---|---|---|---|"]
@@ -68,9 +86,12 @@ def table(runs):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "nanobias" / "spec" / "trim"
+    spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "nanobias" / "spec"
+    log = spec / "model" / "tt" / "command.log"
     try:
-        print(table(collect(folder)))
+        if not log.is_file():
+            raise ReportError(f"no model log at {log}")
+        print(table(collect(spec / "trim")) + "\n" + model_row(log.read_text(), str(log)))
     except ReportError as error:
         sys.exit(f"report: {error}")
 

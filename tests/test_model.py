@@ -176,7 +176,8 @@ def test_yield_with_no_mismatch():
     assert result.output_pct == 100.0
     assert result.worst("outputs") == pytest.approx(0.0, abs=1e-12)
     assert result.worst("ontimes") == pytest.approx(0.0, abs=1e-12)
-    assert result.parts[0].untrimmed == pytest.approx(0.0, abs=1e-12)
+    # code 15.5 lies half a step of 0.33 nA below the exact 20 nA of code 16
+    assert result.parts[0].untrimmed == pytest.approx(-0.165e-9 / 20e-9, rel=1e-9)
 
 
 @pytest.mark.parametrize("sigma, expected, tolerance", [(0.01, 0.9973 ** 4, 0.008), (0.015, 0.9545 ** 4, 0.03)])
@@ -216,7 +217,7 @@ def test_untrimmed_spread_of_a_known_sigma():
     result = model.monte_carlo(dac, no_mismatch(core=0.02, replica=0.01), 1.0, samples=2000, seed=6)
     untrimmed = np.array([part.untrimmed for part in result.parts])
     assert np.std(untrimmed) == pytest.approx(math.hypot(0.02, 0.01), rel=0.06)
-    assert abs(np.mean(untrimmed)) < 0.002
+    assert np.mean(untrimmed) == pytest.approx(-0.165e-9 / 20e-9, abs=0.002)
 
 
 def test_part_outside_the_trim_window_fails():

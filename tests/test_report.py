@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nanobias.report import ReportError, collect, parse, table
+from nanobias.report import ReportError, collect, model_row, parse, table
 
 CASES = Path(__file__).resolve().parent / "cases" / "report"
 
@@ -53,3 +53,26 @@ def test_missing_fit_fails():
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(ReportError, match="no trim logs"):
         collect(tmp_path)
+
+
+MODEL_LOG = """# tt (tt, 1.7 V, 27 C)
+# 1998 of 2000 model parts trimmed, codes 12 to 22
+# model untrimmed mid code -0.229 % mean, 2.576 % sigma
+# model trimmed outputs -0.022 % mean, 0.656 % sigma, worst -2.305 %
+"""
+
+
+def test_model_row():
+    assert model_row(MODEL_LOG) == "| model parts at tt (2000, 1998 trimmed) | -0.23 | 2.58 | 12 to 22 | -0.02 | 0.66 | -2.31 |"
+
+
+@pytest.mark.parametrize("drop", [1, 2, 3])
+def test_model_row_without_a_line_fails(drop):
+    lines = MODEL_LOG.splitlines()
+    with pytest.raises(ReportError):
+        model_row("\n".join(lines[:drop] + lines[drop + 1:]))
+
+
+def test_model_row_with_a_garbled_line_fails():
+    with pytest.raises(ReportError):
+        model_row(MODEL_LOG.replace("0.656 % sigma", "0.6x6 % sigma"))
