@@ -186,8 +186,9 @@ T1 to T7.
      - The on-time budget fails at the fast corner once each corner's own
        resistor coefficient is used.
      - serious
-     - Core re-centred per corner (a share of 9.7 % PTAT holds tt, ss with
-       high and ff with low resistors within 1 %).
+     - Core re-centred per corner (a share of 10.3 % PTAT in the drawn core
+       holds tt, ss with high and ff with low resistors within 0.8 %,
+       doc/design_notes.rst, note 49).
      - ontime bench at every corner with the corrected resistor and on
        20 seeds at typical.
    * - T3
@@ -204,16 +205,27 @@ T1 to T7.
      - The register's reset to k = 1 gives the longest on-time.
      - serious
      - Reset to k = 15, hold until the first valid conversion, store ADC 0
-       as 1.
-     - Pending, with nanobias_ctrl and its bench.
+       as 1 (rtl/nanobias_ctrl.sv).
+     - The logic bench (tb/nanobias_ctrl_tb.sv against its own reference
+       model, and the reset test tb/nanobias_ctrl_reset_tb.sv with every
+       input unknown) covers an on-time straight after reset, ADC 0, busy
+       across conversions and a reset during an on-time. The cosim bench
+       runs the register on the transistor sink at every corner.
    * - T5
      - Some planted faults would fail no check.
      - minor
      - The circuit fault wires the DAC's spare cell into bit 4, which
-       doubles the carry step; the layout fault leaves out a contact.
-     - [[fault]] entries of signoff/nanobias.toml (trim_step) and
-       signoff/nanobias_core.toml (lvs). The fault seen by the model is
-       pending with the model.
+       doubles the carry step; the layout fault leaves out a contact. The
+       fault seen by the model wires the upper device of the PTAT sum
+       copy's stack to vss, which nearly doubles the PTAT share. The logic
+       fault lets the register load during an on-time.
+     - [[fault]] entries of signoff/nanobias.toml (trim_step, logic_bench)
+       and signoff/nanobias_core.toml (lvs, core_drift). Under the PTAT
+       fault the model bench at ff_hot read a share of 18.69 % against
+       11.63 % and a slope of +1.415 % against -0.743 % from 27 C to 70 C,
+       and still agreed with the extracted current within 0.02 %, so its
+       agreement cannot catch the slip and core_drift does (signoff sim at
+       commit f4b0396, outside CI).
    * - T6
      - Point symmetry of bit 0 and the 45 fixed units was impossible as
        written.
