@@ -548,3 +548,42 @@ takes the same unit.
 A 1 MHz PULSE clock through an ADC bridge took 59,753 time points against
 2,208 for a digital d_pwm clock, because every analog edge is a breakpoint.
 The cosim fixture's clock is digital.
+
+56. The sink put 13 fF to 17 fF on ton
+======================================
+
+The ontime bench read 14.8 fF, 17.1 fF and 13.0 fF of the sink's own
+capacitance on ton at tt, ss_cold and ff_hot, against the 10 fF of design
+review R10. In benches/blocks/tonload_tb.sp about 7 fF came from the
+strings, whose drain charge followed ton through cascode sources that moved
+by 1 % of ton. The fifteen cascode drains and the 3 fF wire estimate made
+the rest, and longer cascodes at the same width over length read 18.5 fF.
+Three attempts were made. An lvt stack on vnrc above each leg's cascodes
+read 6.72 fF, 7.51 fF and 6.43 fF, but raised the on-times right after a
+change of k at ss_cold to 2.695 % and the settled on-time at ff_hot to
+1.536 %. One common stack of eight lvt fingers under all the cascodes read
+6.70 fF, 7.48 fF and 6.39 fF, with 2.645 % after a change of k at ss_cold,
+because the cascode sources now sit 4 mV to 6 mV below xr and a change of k
+dipped vnr by about 0.4 mV more. The common stack with the rest
+generator's lower branch shortened from 2 x 17.125 um to 2 x 16.9 um is
+kept: 6.70 fF, 7.48 fF and 6.38 fF, settled on-times of +0.08 % to +1.07 %
+and on-times after a change of k of -1.77 % to +2.34 % over the three
+corners (ontime bench on the committed core, before the whole sign-off).
+Note 45's branch window and its 2.92 % describe the previous sink.
+
+57. On-times after a change of k with the common stack
+======================================================
+
+The ontime bench was run once outside CI on the sink of note 56 at the six
+crossed corners and on mismatch samples 1 to 3 at tt (``signoff sim``, one
+corner a run, 18:05 to 18:22 on the day of the model). The settled
+on-times held everywhere (worst -1.384 % with fs at 70 C). The on-times
+right after a change of k moved with the shorter rest branch: sf at 0 C
+now reads 2.676 % and ss with low resistors 2.613 %, both within 3 %, but
+the hot crossings fell to -3.698 % with ss at 70 C, -3.677 % with fs at
+70 C and -3.086 % with ff and high resistors, and mismatch sample 3 read
++4.078 % from k = 4 to k = 11 (-3.64 % with the previous sink). The off
+strings' rest level follows neither temperature nor the strings' own
+mismatch, and the tuned branch length of notes 45 and 56 only moves the
+window. Attempts on the rest level are recorded in notes 40, 43, 44, 45
+and 56.

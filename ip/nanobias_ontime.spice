@@ -12,11 +12,11 @@
 * N x N x 8 / S times, so legs of 2, 4 and 8 units hold about one unit's area
 * and one unit's sigma with exact cell ratios. This keeps the gate line vnr
 * near 25 pF instead of 65 pF.
-* Each leg has one cascode on ton at the unit's current density, so every
-* cascode source sits at the reference's xr. Cascode fingers and switches
-* are unit devices, one for each 10 nA, because the kit scales a device's
-* threshold corner shift with its width. Fingers share drain stripes in
-* pairs, which keeps the diffusion on ton at eight stripes of 0.42 um.
+* Each leg has one cascode at the unit's current density, so every cascode
+* source sits near the reference's xr. Cascode fingers and switches are unit
+* devices, one for each 10 nA, because the kit scales a device's threshold
+* corner shift with its width. All cascodes drain into cd, under one stack
+* of lvt devices that takes ton.
 * Each leg is switched between its cascode and its strings (top) and at the
 * source (bottom). An off leg's strings are held at vrest through a tap at
 * about half their length, so that a string's charge spreads to its rest
@@ -32,7 +32,7 @@
 *------------------------------------------------------------------------------
 * Leg k0, 1 x 10 nA, one string of eight cells
 *------------------------------------------------------------------------------
-XU1C     ton    vnrc   a1     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; unit cascode, one drain stripe
+XU1C     cd     vnrc   a1     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; unit cascode, one drain stripe
 XU1_1    t1     vnr    m1_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; 480 um2 for 0.31 % sigma
 XU1_2    m1_1   vnr    m1_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1_3    m1_2   vnr    m1_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,8 +50,8 @@ XU1R     m1_4   kr0    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 *------------------------------------------------------------------------------
 * Two strings of four would hold half the area at 0.44 % sigma, which the
 * k = 2 on-time can't spare.
-XU2C1    ton    vnrc   a2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42       ; unit cascode finger, drain stripe shared in pairs
-XU2C2    ton    vnrc   a2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU2C1    cd     vnrc   a2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42       ; unit cascode finger, drain stripe shared in pairs
+XU2C2    cd     vnrc   a2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XU2A_1   t2     vnr    m2a_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; 960 um2, 0.22 % sigma
 XU2A_2   m2a_1  vnr    m2a_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2A_3   m2a_2  vnr    m2a_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -77,10 +77,10 @@ XU2R     m2a_4  kr1    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 *------------------------------------------------------------------------------
 * Leg k2, 4 x 10 nA, two strings of four cells
 *------------------------------------------------------------------------------
-XU4C1    ton    vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42       ; unit cascode finger, drain stripe shared in pairs
-XU4C2    ton    vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XU4C3    ton    vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XU4C4    ton    vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU4C1    cd     vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42       ; unit cascode finger, drain stripe shared in pairs
+XU4C2    cd     vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU4C3    cd     vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU4C4    cd     vnrc   a4     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XU4A_1   t4     vnr    m4a_1  vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78        ; 480 um2, 0.31 % sigma
 XU4A_2   m4a_1  vnr    m4a_2  vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78
 XU4A_3   m4a_2  vnr    m4a_3  vss  sky130_fd_pr__nfet_01v8 w=4.10 l=15 ad=1.189 as=1.189 pd=8.78 ps=8.78
@@ -102,14 +102,14 @@ XU4R     m4a_2  kr2    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 *------------------------------------------------------------------------------
 * Leg k3, 8 x 10 nA, three strings of three cells
 *------------------------------------------------------------------------------
-XU8C1    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42       ; unit cascode finger, drain stripe shared in pairs
-XU8C2    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XU8C3    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XU8C4    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XU8C5    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XU8C6    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XU8C7    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XU8C8    ton    vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C1    cd     vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42       ; unit cascode finger, drain stripe shared in pairs
+XU8C2    cd     vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C3    cd     vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C4    cd     vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C5    cd     vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C6    cd     vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C7    cd     vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XU8C8    cd     vnrc   a8     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XU8A_1   t8     vnr    m8a_1  vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88        ; 540 um2, 0.29 % sigma
 XU8A_2   m8a_1  vnr    m8a_2  vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
 XU8A_3   m8a_2  vnr    b8     vss  sky130_fd_pr__nfet_01v8 w=4.15 l=15 ad=1.204 as=1.204 pd=8.88 ps=8.88
@@ -139,6 +139,27 @@ XU8R     m8a_1  kr3    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XU8R2    m8b_2  kr3    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the off strings at vrest from their middle
 
 *------------------------------------------------------------------------------
+* Common stack on ton
+*------------------------------------------------------------------------------
+* With the cascodes alone on ton, their sources followed ton by about 1 %,
+* and the strings' drain charge and the fifteen cascode drains put 13 fF to
+* 17 fF on ton. The lvt devices on vnrc hold cd 74 mV to 82 mV above xr at
+* k = 15, so a cascode source follows ton by about 0.17 %, and ton sees
+* four drain stripes of 0.42 um. The cascode sources sit 4 mV to 6 mV below
+* xr, which lowers the sink current by up to 0.2 %.
+* One stack for all legs runs at a lower density at small k and leaves the
+* cascodes more drain voltage there. With a stack for each leg, the on-times
+* at k = 2 to 4 read about 0.5 % longer at ff_hot.
+XL1      ton    vnrc   cd     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 ; lvt on vnrc, 19 nA a finger at k = 15, drain stripes shared in pairs
+XL2      ton    vnrc   cd     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XL3      ton    vnrc   cd     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XL4      ton    vnrc   cd     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XL5      ton    vnrc   cd     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XL6      ton    vnrc   cd     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XL7      ton    vnrc   cd     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XL8      ton    vnrc   cd     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+
+*------------------------------------------------------------------------------
 * Rest level of the off strings
 *------------------------------------------------------------------------------
 * Two devices in series on vnr, the lower one 1.7 times as long, hold their
@@ -148,8 +169,8 @@ XU8R2    m8b_2  kr3    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * on-times right after a change of k at tt, ss_cold and ff_hot. Forced from
 * a stiff source instead, the on-times moved by about 1 % for each mV of
 * vrest, so the weak drive is kept on purpose.
-XRG1     vrest  vnr    rg     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=17.125 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; lower branch, L = 34.25
-XRG2     rg     vnr    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=17.125 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRG1     vrest  vnr    rg     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=16.9 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; lower branch, L = 33.8
+XRG2     rg     vnr    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=16.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRU      vdd    vnr    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; upper branch, L = 20, about 1 nA
 XCV      vrest  vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                  ; 0.2 pF
 
@@ -239,6 +260,7 @@ XO3N3    kt3    kr3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.121
 * Wire loads (estimate)
 *------------------------------------------------------------------------------
 Cw_ton   ton    vss 3f
+Cw_cd    cd     vss 3f
 Cw_a1    a1     vss 1f
 Cw_a2    a2     vss 1f
 Cw_a4    a4     vss 1f
