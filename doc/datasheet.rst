@@ -15,20 +15,25 @@ management of a self-powered sensor node. The reference current is the sum
 of a subthreshold beta-multiplier PTAT loop (I = VT ln 8 / RP, with M2's
 body at vss) and a VGS/R CTAT loop on a regular-VT nfet_01v8 near 0.4 V. With
 the resistor's temperature coefficient in place the CTAT current falls only
-3 % from 27 C to 70 C, so a share of 9.7 % PTAT flattens the sum at tt, at ss
-with high and at ff with low resistors. A 5-bit binary-weighted PMOS DAC of
-45 fixed and 31 switched units scales the sum, and a cascoded mirror turns
-it into four 20 nA sources, a 20 nA replica and a 10 nA sink reference. The
-on-time sink copies that reference into legs of 1, 2, 4 and 8 units of
-about one unit's gate area each, switched at both ends in a fixed order,
-and an 80 nA boost at the reference's current density settles its gate line
-after power-up.
+3 % from 27 C to 70 C, so a PTAT share of 10.3 % flattens the sum of the
+drawn core at tt, at ss with high and at ff with low resistors. A 5-bit
+binary-weighted PMOS DAC of 45 fixed and 31 switched units scales the sum,
+and a cascoded mirror turns it into four 20 nA sources, a 20 nA replica and
+a 10 nA sink reference. The on-time sink copies that reference into legs of
+1, 2, 4 and 8 units of about one unit's gate area each, switched at both
+ends in a fixed order. Their cascodes drain into one node under a common
+stack of lvt devices, so that ton sees few drains, and an 80 nA boost at
+the reference's current density settles the sink's gate line after
+power-up.
 
 Both loops have a zero-current state. The start-up kicks them, shorting
 their resistors while it does, and releases only when the CTAT current
 exceeds 0.125 of the PTAT current and the loops' cascode line conducts.
 Decoupled gates are cap_mim_m3_1, resistors res_xhigh_po_0p35. The core and
-trim DAC are drawn as one block of 281 um x 263 um (section 6).
+trim DAC are drawn as one block of 281 um x 263 um (section 10).
+
+The on-time code k comes from nanobias_ctrl, a register synthesised with
+sky130_fd_sc_hd cells in the vdd domain (section 9).
 
 2. Ports
 ========
@@ -44,9 +49,23 @@ out0..3  output    20 nA source each, from 0.2 V to VDD - 0.9 V
 rep      output    20 nA replica for the production trim, on while rep_en is high
 rep_en   input     replica enable, low in the application
 trim0..4 input     trim code, binary, trim4 is the MSB
-k0..3    input     on-time code from the converter's input-voltage ADC
+k0..3    input     on-time code from nanobias_ctrl
 ton      output    sink of k x 10 nA into the on-time capacitor, 0.3 V to VDD - 0.5 V
 ======== ========= ===========================================================
+
+The code register's ports are listed in the next table. Every input is
+synchronous to the converter's clock except the reset.
+
+========= ========= ==========================================================
+port      direction function
+========= ========= ==========================================================
+clk       input     converter's clock
+rst_n     input     asynchronous reset, active low, gives k = 15
+busy      input     high while an on-time runs
+adc_valid input     high for a valid conversion of the input-voltage ADC
+adc[3:0]  input     ADC code, 0 is stored as 1
+k[3:0]    output    on-time code to k0..3
+========= ========= ==========================================================
 
 3. Production trim
 ==================
@@ -69,61 +88,218 @@ point fails or leaves an output off.
 4. Characteristics
 ==================
 
-The measured characteristics, as the worst over the typical, slow and fast
-corners and the 20 mismatch samples, are tabulated in section 1 of the
-README, with the run that made them. The core and trim DAC are simulated as
-the netlist extracted from their layout, and the other blocks as schematics
-with estimated wire loads.
+Every figure in this datasheet comes from the run of ``.ci/run`` on a clean
+clone of commit b215a9f, unless it says otherwise. In that run the core and
+trim DAC are the netlist extracted from their layout, and the start-up,
+mirror and on-time sink are schematics with estimated wire loads. The
+corners are typical (tt, 1.7 V, 27 C), slow (ss, 1.5 V, 0 C, high resistors
+and capacitors) and fast (ff, 1.9 V, 70 C, low resistors and capacitors),
+and the mismatch rows use 20 fixed seeds at typical. The table below gives
+the worst value of each row over those corners, and the source of each.
 
-The trim, drift, ontime and core benches carry the resistor's temperature
-coefficient. Without it, the first circuit's 66 % PTAT sum read a drift
-within 0.4 % after trim, while the same circuit with the coefficient read
-+11.2 % to +13.6 % at 70 C and an on-time error of -8.8 % at the fast
-corner. The reworked sum, with the coefficient, reads the following drift
-of the trimmed outputs against 27 C (drift bench of the run in the README).
+=================================== ========= ========== ==================== ==========
+characteristic                      worst     limit      where                source
+=================================== ========= ========== ==================== ==========
+trimmed output, 0.2 V to VDD - 0.9 V -0.20 %  +-3 %      tt                   extracted
+trimmed output, own trim per corner +0.49 %   +-3 %      ss, 27 C, 1.7 V      extracted
+trimmed output, 20 samples          -1.86 %   +-3 %      tt, sample 1         extracted
+drift after trim, 0 C to 70 C       -0.78 %   -20/+30 %  ff                   extracted
+line, 1.5 V to 1.9 V                +0.59 %   1 %        ss                   extracted
+ripple, 100 mV at 1 MHz             -0.36 %   2 %        ss                   extracted
+start-up, ramps of 10 us and 1 ms   438 us    500 us     ff                   schematic
+on-time, codes 1 to 15              +1.07 %   +-3 %      ff                   schematic
+on-time, 20 samples                 -1.98 %   +-3 %      tt, sample 3         schematic
+on-time 2 us after a change of k    +2.34 %   +-3 %      ss                   schematic
+on-time with the code register      +1.05 %   +-3 %      ff                   schematic
+quiescent current                   96.8 nA   120 nA     tt                   schematic
+gain margin of the self-bias loop   9.2 dB    6 dB       ss                   schematic
+model against the extracted current -0.04 %   +-1 %      ff                   model
+trim yield, 2000 parts              100 %     99 %       tt                   model
+output noise, 1 Hz to 10 kHz        0.109 %   1 %        ss                   schematic
+=================================== ========= ========== ==================== ==========
 
-========== ========= ==========
-corner     0 C       70 C
-========== ========= ==========
-tt         -0.32 %   -0.42 %
-ss         -0.67 %   +0.29 %
-ff         -0.00 %   -1.06 %
-========== ========= ==========
+The DAC covers 25.59 % below and 25.59 % above the mid-code current, with
+steps of 1.64 % to 1.68 % (dac deck). Each row is judged by ``signoff run
+signoff/nanobias.toml``, and spec/table.md of the run lists them in full.
 
 5. Offset and spread
 ====================
 
 The table below gives the replica's untrimmed mid-code error, taken from the
 line through codes 8 and 24, and the errors of the four outputs at 0.2 V and
-at VDD - 0.9 V after trim. It was made by ``python3 -m nanobias.report`` from
-the trim bench's logs of the run in the README, with the extracted core.
+at VDD - 0.9 V after trim. It was made by ``python3 -m nanobias.report``
+from the trim and model benches' logs of the run of section 4. The first
+rows are simulations with the extracted core. The last row is the model's
+2000 mismatch parts at tt, each trimmed by the production trim on the
+model's readings.
 
-=========================== ================ ================= ======== ============== =============== ===============
-runs                        untrimmed mean % untrimmed sigma % codes    trimmed mean % trimmed sigma % trimmed worst %
-=========================== ================ ================= ======== ============== =============== ===============
-ff, 27 C, 1.7 V             +14.92           0.00              8 to 8   +0.69          0.00            +0.69
-20 mismatch samples, tt     -1.74            2.78              14 to 20 -0.00          0.68            +1.88
-ss, 27 C, 1.7 V             -13.64           0.00              25 to 25 -0.08          0.00            -0.08
-tt, 27 C, 1.7 V             -1.74            0.00              17 to 17 +0.70          0.00            +0.70
-=========================== ================ ================= ======== ============== =============== ===============
+=================================== ================ ================= ======== ============== =============== ===============
+runs                                untrimmed mean % untrimmed sigma % codes    trimmed mean % trimmed sigma % trimmed worst %
+=================================== ================ ================= ======== ============== =============== ===============
+tt, 27 C, 1.7 V                     -1.03            0.00              16 to 16 -0.20          0.00            -0.20
+ss, 27 C, 1.7 V                     -13.15           0.00              25 to 25 +0.48          0.00            +0.48
+ff, 27 C, 1.7 V                     +15.96           0.00              7 to 7   -0.33          0.00            -0.33
+20 mismatch samples, tt             -0.71            2.85              12 to 19 -0.05          0.77            -1.86
+2000 model parts, tt                -1.08            2.56              12 to 22 -0.02          0.66            -2.31
+=================================== ================ ================= ======== ============== =============== ===============
 
-The two plots below were drawn by ``python3 -m nanobias.plots`` from the same
-run. The first gives every DAC step at the three corners, the second the
-mismatch samples before and after trim.
+Every one of the 2000 model parts trimmed, and all of them held every output
+within 3 % (trim yield 100 %). The model's untrimmed sigma of 2.56 % comes
+from the ten matched groups of the core listed in section 8, and the 20
+simulated samples read 2.85 %. The first plot gives every DAC step at the
+three corners, the second the simulated samples before and after trim, and
+the third the model's parts against the simulated samples. All three were
+drawn by ``python3 -m nanobias.plots`` from the run of section 4.
 
 .. image:: dac_steps.png
 
 .. image:: trim_spread.png
 
-6. Layout
-=========
+.. image:: model_spread.png
+
+6. On-time
+==========
+
+The on-time is the time the sink takes to discharge the 2 pF cap_mim_m3_1
+from 0.8 V to 0.3 V, judged against C dV / (k 10 nA) with C the capacitor
+measured at the same corner. The trim is made at 27 C and 1.7 V, and the
+ramps start 400 us after a change of k. The table below gives the ontime
+bench's figures at each corner, with the capacitance that the sink adds on
+ton at k = 15.
+
+======== ========== ================= ================= ================ =============
+corner   trim code  on-time error     2 us after change capacitor        sink on ton
+======== ========== ================= ================= ================ =============
+tt       16         +0.08 to +0.44 %  -1.77 to +0.96 %  1.9996 pF        6.70 fF
+ss       25         +0.54 to +1.04 %  -1.09 to +2.34 %  2.2430 pF        7.48 fF
+ff       7          +0.87 to +1.07 %  -0.92 to +0.84 %  1.7690 pF        6.38 fF
+======== ========== ================= ================= ================ =============
+
+Over the 20 mismatch samples the on-times read -1.98 % to +1.50 %. The
+model, with the sink's matched groups of section 8, puts the worst on-time
+of its 2000 parts at +2.65 % and every part within 3 %. The sink's current
+at k = 15 changes by less than 0.05 % from 0.55 V down to 0.3 V on ton.
+
+The cosim bench runs nanobias_ctrl in Icarus, by d_cosim in ngspice, on the
+transistor-level macro. The register loads k = 3, an on-time runs at
+k = 3 while the ADC flags k = 12 four times, and the next on-time runs at
+k = 12 after the register has loaded it. At every corner the register read
+15, then 3 from 40.503 us, then 12 from 1552.503 us, never during a ramp,
+and the two on-times read +0.43 % and +0.10 % at tt, +1.03 % and +0.61 %
+at ss, and +1.05 % and +0.86 % at ff.
+
+On-times right after a change of k depend on the rest level of the off
+legs' strings. At crossed corners and on one mismatch sample they miss 3 %
+(doc/design_notes.rst, note 57), which signoff/pending lists.
+
+7. Temperature
+==============
+
+The resistor's temperature coefficient (tc1 = -1.47e-3 - 5e-7 Rs per K,
+tc2 = 2.7e-6 per K2 about 25 C) sets the balance of the sum, and ngspice
+drops it from the kit's behavioural resistor. The trim, drift, ontime,
+cosim, model and core benches include a run-time copy of the resistor with
+the coefficient in its expression. The table below gives the drift bench's
+trimmed outputs against their 27 C value.
+
+========== ========= ==========
+corner     0 C       70 C
+========== ========= ==========
+tt         -0.44 %   -0.18 %
+ss         -0.77 %   +0.49 %
+ff         -0.14 %   -0.78 %
+========== ========= ==========
+
+The plot below gives the model's change of the untrimmed mid-code current
+from 27 C with the coefficient (solid) and without it (dashed), beside the
+extracted core's readings (dots) of the model bench. Without the
+coefficient the same loop voltages would let the sum fall by about 10 %
+from 27 C to 70 C.
+
+.. image:: temperature.png
+
+8. Model
+========
+
+nanobias/model.py describes the sum as a VT ln K / R(T) + b V_CTAT(T) /
+R(T), with R(T) from the kit's tc1 and tc2 at the corner's sheet
+resistance, the DAC as the sum of code 0 and each bit's step, the supply
+sensitivity, the mismatch of each matched group, and the output noise as
+(flicker / f + white) / (1 + (f / pole)^2). The model bench takes every
+parameter from runs at the corner: ln K from the voltage on RP at 27 C,
+V_CTAT(T) as the line through the voltage on RC at six temperatures, the
+weights a and b from the replica at 0 C, 27 C and 70 C, the DAC from its
+single-bit codes, the supply from 1.5 V and 1.9 V, and the noise from the
+noise deck's spectrum of out0 with 4kT/R added for the resistor segments.
+The table below gives the parameters of the run of section 4.
+
+=========================== ============ ============ ============
+parameter                   tt           ss           ff
+=========================== ============ ============ ============
+ln K                        2.238        2.225        2.255
+V_CTAT at 27 C              396.5 mV     408.1 mV     385.9 mV
+V_CTAT slope                -1.206 mV/K  -1.207 mV/K  -1.200 mV/K
+tc1 of the resistor         -2.47e-3/K   -2.62e-3/K   -2.32e-3/K
+PTAT share at 27 C          10.27 %      9.03 %       11.63 %
+drift, 27 C to 0 C          -0.40 %      -0.77 %      -0.09 %
+drift, 27 C to 70 C         -0.15 %      +0.56 %      -0.74 %
+mean DAC step               1.632 %      1.627 %      1.635 %
+supply sensitivity          +1.21 %/V    +1.38 %/V    +1.05 %/V
+flicker at 1 Hz             3.28 pA/rtHz 3.25 pA/rtHz 3.13 pA/rtHz
+white                       0.43 pA/rtHz 0.40 pA/rtHz 0.44 pA/rtHz
+pole                        1.51 kHz     1.45 kHz     1.52 kHz
+noise, 1 Hz to 10 kHz       0.109 %      0.110 %      0.108 %
+=========================== ============ ============ ============
+
+The model lies within 0.05 % of the extracted current at 0, 10, 27, 40, 55
+and 70 C at every corner. The weights are fitted at 0 C, 27 C and 70 C, and
+10 C, 40 C and 55 C are compared only. The mismatch sigma of each group is
+found by moving every device of the group by its own threshold sigma from
+the kit's mismatch coefficients (sw_mm_vth0 / sqrt(W L)) and dividing the
+change by the square root of the group's size. At tt the core's groups M1,
+M2, M3, MSC, the PTAT copy and the two loop mirrors give 2.51 % on the
+untrimmed current, each output leg 0.31 %, the sink's PMOS source 0.22 %,
+its NMOS reference 0.30 % and one sink unit 0.30 %. The resistors, the DAC
+units and the cascodes are not in the model's mismatch.
+
+9. Code register
+================
+
+nanobias_ctrl (rtl/nanobias_ctrl.sv) loads the ADC code on a rising clock
+edge only while busy is low and adc_valid is high, so the sink current
+never changes during a ramp. An ADC code of 0 is stored as 1, because an
+on-time with no sink current would never end. The reset gives k = 15, the
+shortest on-time and so the lowest peak inductor current, and k holds until
+the first valid conversion.
+
+The self-checking testbench compares k with its own reference model on
+every cycle of directed cases and 4000 random cycles, 8159 checks with no
+failure, and the reset test, which starts with every input unknown, found
+no unknown output. The stock OpenROAD flow places and routes the register
+with sky130_fd_sc_hd cells on a 50 um x 50 um die with a 100 ns clock. The
+table below gives its figures, with a 5 % derate, at the slow corner
+(ss, -40 C, 1.40 V) and the fast corner (ff, -40 C, 1.95 V).
+
+=========================== =============
+figure                      value
+=========================== =============
+worst setup slack           74.79 ns
+worst hold slack            0.105 ns
+routing and DRC violations  0
+logic cells (4 flip-flops)  12
+cells with taps and buffers 47
+=========================== =============
+
+10. Layout
+==========
 
 The core and trim DAC are drawn by ``layout/nanobias_core.py`` as one block
 of 281 um x 263 um (73,989 um2) with 4.37 pF of extracted wiring. M1 sits in
 the centre of a 5 x 5 array of M2 units and dummies, the DAC's sum diode,
 fixed units and binary groups share one point-symmetric array of 7 x 15
 cells inside a dummy ring with bit 0 in the centre cell, and the RP and RC
-strips share one row about a common centroid. The picture below was drawn
-by ``layout/plot.py`` from the GDS that the run in the README built.
+strips share one row about a common centroid. Magic's and KLayout's DRC
+find no error and netgen's LVS matches. The picture below was drawn by
+``layout/plot.py`` from the GDS that the run of section 4 built.
 
 .. image:: layout_core.png

@@ -10,12 +10,14 @@ adaptive on-time control. It runs from the harvester's I/O rail, 1.5 V to
 The reference current is the sum of a subthreshold beta-multiplier PTAT loop
 and a VGS/R CTAT loop built on a regular-VT nfet_01v8 near 0.4 V. With the
 resistor's temperature coefficient in place the CTAT current alone is nearly
-flat, so the sum is 9.7 % PTAT at typical and stays within about 1 % of its
-27 C value from 0 C to 70 C before trim. A 5-bit binary-weighted mirror DAC
-scales the sum by -25.6 % to +25.6 % in steps of 1.65 %. A cascoded NMOS and
-PMOS mirror fans it out to the outputs, and a dedicated NMOS reference with a
-start-up boost feeds the coded on-time sink. The core and trim DAC are drawn
-as one common-centroid layout (doc/layout_core.png).
+flat, so the drawn core's sum is 10.3 % PTAT at typical and stays within
+0.8 % of its 27 C value from 0 C to 70 C before trim. A 5-bit binary-weighted
+mirror DAC scales the sum by -25.6 % to +25.6 % in steps of 1.65 %. A
+cascoded NMOS and PMOS mirror fans it out to the outputs, and a dedicated
+NMOS reference with a start-up boost feeds the coded on-time sink. The core
+and trim DAC are drawn as one common-centroid layout (doc/layout_core.png).
+The on-time code comes from nanobias_ctrl, a small register synthesised with
+sky130_fd_sc_hd cells, which loads the ADC's code only between on-times.
 
 ```
               trim0..4                           rep_en                 k0..3
@@ -32,90 +34,100 @@ as one common-centroid layout (doc/layout_core.png).
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-874aeb8, on 8 cores. In every bench the core and trim DAC are the netlist
+b215a9f, on 8 cores. In every bench the core and trim DAC are the netlist
 extracted from the drawn layout (capacitance only), and the start-up, mirror
 and on-time sink are schematics with estimated wire loads, which signoff
-reports as "met on the schematic". No figure comes from the model, which is
-not built yet. The rows are judged at typical (tt, 1.7 V, 27 C), slow (ss,
-1.5 V, 0 C, high resistors and capacitors) and fast (ff, 1.9 V, 70 C, low
-resistors and capacitors), and the mismatch rows on 20 fixed seeds at
-typical. The table is spec/table.md of `signoff run signoff/nanobias.toml`
-in that run, as signoff wrote it.
+reports as "met on the schematic". The model's rows come from the Python
+model (nanobias/model.py), whose parameters the model bench takes from
+block runs in the same run. The rows are judged at typical (tt, 1.7 V,
+27 C), slow (ss, 1.5 V, 0 C, high resistors and capacitors) and fast (ff,
+1.9 V, 70 C, low resistors and capacitors), and the mismatch rows on 20
+fixed seeds at typical. The table is spec/table.md of `signoff run
+signoff/nanobias.toml` in that run, as signoff wrote it. Both
+configurations ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| each output after trim, from 0.2 V to VDD - 0.9 V | at least -3, at most 3 | 0.703 | % | tt | 0.701 | 0.703 | met on the schematic |
-| each output after the corner's own trim, 27 C and 1.7 V | at least -3, at most 3 | 0.703 | % | tt temp=27 vdd=1.7 | -0.077 | 0.703 | met on the schematic |
-| each output after the sample's own trim, typical | at least -3, at most 3 | 1.875 | % | tt sample 19 | -1.25 | 1.875 | met on the schematic |
-| each output from 0 to 70 C against its 27 C value, after trim | at least -20, at most 30 | -1.056 | % | ff_hot | -1.056 | 0.289 | met on the schematic |
-| each output from 1.5 to 1.9 V | at least -1, at most 1 | 0.58671 | % | ss_cold | 0.43154 | 0.58671 | met on the schematic |
-| mean shift of each output under 100 mV, 1 MHz supply ripple through 10 Ohm | at least -2, at most 2 | -0.36252 | % | ss_cold | -0.36252 | -0.051357 | met on the schematic |
-| each output within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 443.4 | us | ff_hot | 141.42 | 443.4 | met on the schematic |
+| each output after trim, from 0.2 V to VDD - 0.9 V | at least -3, at most 3 | -0.197 | % | tt | -0.197 | -0.196 | met on the schematic |
+| each output after the corner's own trim, 27 C and 1.7 V | at least -3, at most 3 | 0.485 | % | ss_cold temp=27 vdd=1.7 | -0.327 | 0.485 | met on the schematic |
+| each output after the sample's own trim, typical | at least -3, at most 3 | -1.859 | % | tt sample 1 | -1.859 | 1.351 | met on the schematic |
+| each output from 0 to 70 C against its 27 C value, after trim | at least -20, at most 30 | -0.781 | % | ff_hot | -0.781 | 0.494 | met on the schematic |
+| each output from 1.5 to 1.9 V | at least -1, at most 1 | 0.58559 | % | ss_cold | 0.429 | 0.58559 | met on the schematic |
+| mean shift of each output under 100 mV, 1 MHz supply ripple through 10 Ohm | at least -2, at most 2 | -0.35829 | % | ss_cold | -0.35829 | -0.027611 | met on the schematic |
+| each output within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 438.12 | us | ff_hot | 139.58 | 438.12 | met on the schematic |
 | code 0 below the mid-code current | at least 25 | 25.59 | % | tt | 25.59 | 25.604 | met on the schematic |
-| code 31 above the mid-code current | at least 25 | 25.586 | % | ss_cold | 25.586 | 25.605 | met on the schematic |
-| each code step, as a share of the mid-code current | at most 1.7 | 1.6785 | % | ss_cold | 1.6386 | 1.6785 | met on the schematic |
-| on-time at codes 1 to 15 against C dV / (k 10 nA), 2 pF from 0.8 V to 0.3 V, after trim | at least -3, at most 3 | 1.782 | % | ss_cold | -0.592 | 1.782 | met on the schematic |
-| decrease of the on-time from each code to the next | at least 0 | 6.588 | % | ss_cold | 6.588 | 49.913 | met on the schematic |
-| supply current less the delivered outputs, start-up included | at most 120 | 96.404 | nA | tt | 96.404 | 96.404 | met on the schematic |
+| code 31 above the mid-code current | at least 25 | 25.585 | % | ss_cold | 25.585 | 25.605 | met on the schematic |
+| each code step, as a share of the mid-code current | at most 1.7 | 1.6785 | % | ss_cold | 1.6388 | 1.6785 | met on the schematic |
+| on-time at codes 1 to 15 against C dV / (k 10 nA), 2 pF from 0.8 V to 0.3 V, after trim | at least -3, at most 3 | 1.07 | % | ff_hot | 0.075 | 1.07 | met on the schematic |
+| decrease of the on-time from each code to the next | at least 0 | 6.609 | % | ff_hot | 6.609 | 49.947 | met on the schematic |
+| supply current less the delivered outputs, start-up included | at most 120 | 96.841 | nA | tt | 96.841 | 96.841 | met on the schematic |
 | gain margin of the core's self-bias loop, the peak loop gain below unity | at least 6 | 9.2025 | dB | ss_cold | 9.2025 | 17.243 | met on the schematic |
-| model against the extracted output current over 0 to 70 C | at least -1, at most 1 |  | % |  |  |  | not measured |
-| parts within 3 % after trim, 2000 mismatch samples | at least 99 |  | % |  |  |  | not measured (stretch) |
-| integrated output noise from 1 Hz to 10 kHz, rms | at most 1 | 0.10924 | % | ss_cold | 0.10808 | 0.10924 | met on the schematic (stretch) |
-| self-checking bench of nanobias_ctrl against its model | at most 0 |  |  |  |  |  | not measured |
-| outputs still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| on-time at codes 1 to 15 after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | 2.118 | % | tt sample 2 | -1.588 | 2.118 | met on the schematic |
-| on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | 2.923 | % | ss_cold | -2.637 | 2.923 | met on the schematic |
+| model against the extracted output current over 0 to 70 C | at least -1, at most 1 | -0.042 | % | ff_hot | -0.042 | 0.019 | met on the schematic |
+| parts within 3 % after trim, 2000 mismatch samples | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic (stretch) |
+| integrated output noise from 1 Hz to 10 kHz, rms | at most 1 | 0.10906 | % | ss_cold | 0.10766 | 0.10906 | met on the schematic (stretch) |
+| self-checking bench of nanobias_ctrl against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 74.786 | ns | tt | 74.786 | 74.786 | met |
+| worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.1048 | ns | tt | 0.1048 | 0.1048 | met |
+| routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| on-time at codes 1 to 15 after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | -1.983 | % | tt sample 3 | -1.983 | 1.502 | met on the schematic |
+| on-time after trim with k from the code register by d_cosim, before and after an ADC code flagged during a ramp | at least -3, at most 3 | 1.051 | % | ff_hot | 0.096 | 1.051 | met on the schematic |
+| on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | 2.336 | % | ss_cold | -1.769 | 2.336 | met on the schematic |
 
-The last two rows are the project's own. The on-time row is judged on ramps
-that start 400 us after a change of k. Ramps that start 2 us after a change
-of k are judged by ontime_k_step at the three corners and meet it with
-0.08 % to spare at ss_cold.
+The last three rows are the project's own. The on-time row is judged on
+ramps that start 400 us after a change of k, and ontime_k_step on ramps that
+start 2 us after it. The cosim row runs the code register in Icarus by
+d_cosim on the transistor-level macro: an ADC code flagged during an
+on-time is loaded only after it, and both on-times meet 3 % at every corner.
 
 The drawn core's own configuration, `signoff run signoff/nanobias_core.toml`,
-passes Magic's and KLayout's DRC with no error and netgen's LVS, and catches
-the planted missing contact. Its row core_drift, the untrimmed mid-code
-current from 27 C to 70 C with the resistor's coefficient restored, reads
--1.051 % at ff_hot (limit 1 %) and stands in signoff/pending. The planted DAC fault of
-signoff/nanobias.toml fails trim_step as it must.
+passes Magic's and KLayout's DRC with no error and netgen's LVS, and its row
+core_drift, the untrimmed mid-code current from 27 C to 70 C with the
+resistor's coefficient restored, reads -0.778 % at worst (ss_cold, 0 C)
+against 1 %. The four planted faults fail their checks: the DAC's spare
+cell wired into bit 4 fails trim_step, the register loading during an
+on-time fails logic_bench, the missing resistor contact fails LVS, and the
+PTAT sum copy's stack wired short fails core_drift while the model follows
+it (doc/design_review.rst, T5).
 
-The untrimmed mid-code replica sits 1.7 % low at typical, 13.6 % low at the
-slow corner and 14.9 % high at the fast corner (at 27 C and 1.7 V), where the
-trim picks codes 17, 25 and 8. Over the 20 mismatch samples its sigma is
-2.8 %, and after trim the outputs spread by 0.68 % (doc/datasheet.rst,
+The untrimmed mid-code replica sits 1.0 % low at typical, 13.2 % low at the
+slow corner and 16.0 % high at the fast corner (at 27 C and 1.7 V), where
+the trim picks codes 16, 25 and 7. Over the 20 mismatch samples its sigma is
+2.85 %, and after trim the outputs spread by 0.77 %; the model's 2000 parts
+give 2.56 % and 0.66 % and all trim within 3 % (doc/datasheet.rst,
 section 5). Six corners that cross the locked ones were run once outside CI
-(doc/design_notes.rst, note 32): every trim, DAC step and settled on-time
-held, the start-up missed 500 us at two of them, and the on-times right
-after a change of k missed 3 % at two.
+(doc/design_notes.rst, notes 32 and 57): every trim, DAC step and settled
+on-time held, the start-up missed 500 us at two of them, and the on-times
+right after a change of k missed 3 % at three.
 
-The sign-off of nanobias.toml took 1027 s of wall time and 6534 s of user
-CPU time, and nanobias_core.toml 44 s and 115 s, so 111 CPU minutes in all
-against a budget of 150 for the whole sign-off. Before the reading benches
-started from the operating point (doc/design_notes.rst, note 47) it took
-187 CPU minutes, and the first circuit 9322 s of user time. The ontime
-bench is the largest share, 23 runs that each spend most of their time in
-the on-time transient with its 1 us step limit. signoff/pending lists every
-figure not yet met and every part not yet built.
+The sign-off of nanobias.toml took 1561 s of wall time and 9142 s of user
+CPU time, and nanobias_core.toml 86 s and 239 s, so 156 CPU minutes in all
+against a budget of 150 for the whole sign-off. The ontime bench is the
+largest share, 23 runs that each spend most of their time in the on-time
+transient with its 1 us step limit. signoff/pending lists every figure not
+yet met.
 
 ## 2 Set-up
 
-The project needs ngspice 45 with libngspice, the SKY130 kit under
-`$PDK_ROOT`, Magic and netgen, GNU time, Python 3 with numpy, scipy,
-matplotlib, gdstk and pytest, and `signoff`, the project's sign-off command.
-Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+The project needs ngspice 45 with libngspice and its d_cosim library, the
+SKY130 kit under `$PDK_ROOT`, Magic and netgen, Icarus Verilog, Yosys,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, GNU time,
+Python 3 with numpy, scipy, matplotlib, gdstk and pytest, and `signoff`, the
+project's sign-off command. Only a run of `signoff run` whose last line is
+`SIGNOFF PASS` is signed off.
 
     make          # whole circuit through the production trim at typical, each output printed
     make check    # pytest, the layout, then signoff run on every configuration in signoff/
     make layout   # build/gds/nanobias_core.gds from layout/nanobias_core.py
     make plots    # datasheet plots from the last sign-off run and the built layout
+    make logic    # code register's testbench and reset test in Icarus
+    make flow     # stock OpenROAD flow of the code register, slack and violations
 
 `make check` is the test command that CI runs (`.ci/run`). It prints the wall
 and CPU time of each sign-off run and signoff/pending, and fails when
 signoff says FAIL. `make gmid` remakes the gm/ID tables in doc/gmid.csv.
 
-The trim, drift, ontime and core benches include a run-time copy of the
+The trim, drift, ontime, cosim, model and core benches include a run-time copy of the
 kit's res_xhigh_po with its temperature coefficient folded into its
 expression (nanobias/tempco.py), because ngspice drops the coefficient of
 the kit's behavioural resistor. The plain decks (line, ripple, startup, iq,
@@ -134,7 +146,9 @@ on-time run itself powers the part up and keeps a 1 us step limit
 | ip/ | one SPICE subcircuit a block, and the top level nanobias.spice |
 | layout/ | gdstk script of the core and trim DAC, and its picture |
 | benches/ | ngspice decks, the command benches' fixture and block testbenches |
-| nanobias/ | production trim, meters, command benches, resistor copy, gm/ID sweep |
+| nanobias/ | production trim, model, meters, command benches, resistor copy, gm/ID sweep |
+| rtl/, tb/ | nanobias_ctrl, its self-checking testbench, reset test and d_cosim wrapper |
+| flow/ | stock OpenROAD flow settings and script of nanobias_ctrl |
 | signoff/ | configurations, copy of the locked limits, pending list |
 | tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for planted faults |
 | doc/ | datasheet, design review, design notes, gm/ID tables, plots |
