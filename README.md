@@ -100,9 +100,12 @@ section 5). Six corners that cross the locked ones were run once outside CI
 on-time held, the start-up missed 500 us at two of them, and the on-times
 right after a change of k missed 3 % at three.
 
-The sign-off of nanobias.toml took 1561 s of wall time and 9142 s of user
-CPU time, and nanobias_core.toml 86 s and 239 s, so 156 CPU minutes in all
-against a budget of 150 for the whole sign-off. The ontime bench is the
+A second run of `.ci/run` on a clean clone of commit 2b4f55c, which adds
+only documents, gave the same table. Its sign-off of nanobias.toml took
+1298 s of wall time and 7538 s of user CPU time, and nanobias_core.toml
+74 s and 202 s, so 129 CPU minutes in all against a budget of 150 for the
+whole sign-off. The run of b215a9f read 156 CPU minutes, because two
+further simulations shared the 8 cores during it. The ontime bench is the
 largest share, 23 runs that each spend most of their time in the on-time
 transient with its 1 us step limit. signoff/pending lists every figure not
 yet met.
