@@ -240,5 +240,6 @@ T1 to T7.
      - The first circuit's sign-off run was timed before the rework:
        2145 s wall and 9322 s of user CPU on 8 cores.
      - make check prints the wall and CPU time of each sign-off run. The
-       sign-off took 187 CPU minutes at commit a49d18a and 111 at commit
-       874aeb8.
+       sign-off took 187 CPU minutes at commit a49d18a, 111 at commit
+       874aeb8, and 129 at commit 2b4f55c with the model, cosim, logic and
+       flow benches.
