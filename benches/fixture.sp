@@ -121,4 +121,16 @@ Vpre     pre       0  PWL(0 {precharge} 1 {precharge})
 
 Xcap     cap_top   0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47     ; 2.00 pF at typical
 
+*------------------------------------------------------------------------------
+* Pacing source
+*------------------------------------------------------------------------------
+* A ramp's end is read to 0.02 % only with time points about 1 us apart,
+* while the waits between ramps need far fewer. This sine on a node of its
+* own runs while the capacitor is let go or vpace_on is 1, and its
+* truncation error then holds the time step near 1 us.
+Vpace_on pace_on   0  PWL(0 0 1 0)
+Bpace    pace      0  V={min(1-v(pre_on)+v(pace_on), 1)*sin(6.283185307*100k*time)}
+Rpace    pace      paced     1k
+Cpace    paced     0  1p
+
 .model fixture_switch sw vt=0.5 vh=0 ron=1 roff=1e15

@@ -587,3 +587,169 @@ strings' rest level follows neither temperature nor the strings' own
 mismatch, and the tuned branch length of notes 45 and 56 only moves the
 window. Attempts on the rest level are recorded in notes 40, 43, 44, 45
 and 56.
+
+58. The rest level is read off a running copy of a leg string
+=============================================================
+
+An off string holds the gate charge of a running one only at one uniform
+channel potential. Found with a string whose nodes were held at a swept
+level while its gate was held at vnr (block runs at six corners), that level
+is 31.7 mV at 0 C, 34.7 mV at 27 C and 39.3 mV at 70 C for a string of eight
+cells, the same at every process corner, so it is a fixed share of VT (about
+1.34 VT). The generator of note 45 gave about 36 mV with much less slope and,
+from two small devices, about 1 mV of its own mismatch. A leg that rests at
+the wrong level moves about 2.5 fC of gate charge per mV and per unit, and
+vnr carries only about 16 pF, because its strings run in weak inversion.
+The off strings now rest at nodes of a running copy of a leg string, which
+follows temperature, corner and supply with the legs. The copy costs 10 nA
+from vdd, less the generator's 1 nA. In benches/blocks/kstep_tb.sp the
+on-times right after a change of k lie -1.00 % to +0.53 % from the settled
+ones at tt, -0.96 % to +1.11 % at ss_cold and -1.07 % to +0.35 % at ff_hot,
+against -1.84 % to +0.53 %, -1.61 % to +1.49 % and -1.88 % to -0.12 % with
+the generator.
+
+59. Attempts on the copied rest level
+=====================================
+
+Three forms were run in a block bench like that of note 58 at tt, ss_cold,
+ff_hot and the four crossed corners, and on eight mismatch seeds at tt,
+each read as the on-time right after a change of k against the settled one.
+
+* One tap, 76.2 um above the copy's source, for every leg: -2.27 % to
+  +1.24 %. The legs of long strings gave charge back when they closed
+  (9 fC for k1 at tt) while the eight-unit leg took charge, because strings
+  of four and three cells need a level about 1.2 mV and 2.5 mV higher than
+  strings of eight for the same balance.
+* Two taps, 76.2 um for k0 to k2 and one 0.9 um cell higher for k3:
+  -1.61 % to +0.89 % over the seven corners and -1.38 % to +0.82 % on the
+  seeds (generator: -2.90 % to +2.50 % and -2.27 % to +0.80 %). The taps
+  sit about 1.5 mV above the level of equal charge, which offsets part of
+  the drain charge that an opening long string gives up in its first
+  microseconds. Moving either tap moved only the upper end, and the lower
+  end stayed near -1.1 % at tt. The ontime bench on the 20 samples read
+  -3.069 % at sample 3, so ontime_k_step_mismatch missed.
+* The long strings split in two by a series switch at their middle, each
+  half resting at its own tap (40 um and 96 um above the copy's source):
+  -1.27 % to +1.11 % over five corners and -1.20 % to +1.01 % on the seeds.
+  The ontime bench on the 20 samples read -2.597 % to +2.482 %. Kept.
+
+What remains is mostly the drain charge of an opening long string, near
+1 % of the on-time at k = 8 to 15, which no rest level removes at every
+change.
+
+60. Ripple deck fell into the resistor's false state
+====================================================
+
+With the copied rest level and signoff's start-up file, the ripple deck's
+10 us step let the core run away to va = -0.95 V and r2 = -0.80 V about
+150 us into the power-up, and the deck failed with the PTAT loop off. The
+same deck without that start-up file stayed in the right state. The deck
+now holds the step to 2 us, as the startup deck does.
+
+61. The sink settles under ripple with the PMOS gate
+====================================================
+
+The sink's mean current under ripple first follows vnr, whose time
+constant is near 100 us (98 us at tt, 99 us at ss_cold, 102 us at ff_hot,
+from a 1 % current step into vnr), and then a slower drift of the mirror's
+PMOS gate vp. At ss_cold the k = 15 sink reads +0.457 % 480 us to 520 us
+into the ripple and +0.486 % at 760 us to 800 us. The ripple deck reads the
+sink 520 us after the ripple starts, five of vnr's slowest time constants,
+and fails when that window and the one 100 us earlier differ by 0.05 % or
+more.
+
+62. Stepped codes were most of the model bench's time
+=====================================================
+
+Read in one powered run, each trim code took 5 s to 95 s at tt, about
+15 minutes of the model bench's 23, and code 31 read 0.1 % off the sum of
+the single bits. Every code and every k is now read from its own start at
+the operating point, about 8 s each, and the sums hold to 0.004 %.
+
+63. A res_xhigh_po segment cannot be altered
+============================================
+
+ngspice turns the kit's resistor body into a B source, so alter on it
+reports no such device. The model bench writes a copy of the kit's body
+with a parameter that scales its own mismatch draw, points the RP and RC
+segments of a copy of the netlist at it, and moves each chain by one sigma
+with alterparam before the start. With the parameter at zero the readings
+match the plain netlist exactly.
+
+64. The trim rejects a few parts at a wide carry
+================================================
+
+With the DAC units' own mismatch in the model (3.2 % a unit), 11 of 2000
+model parts at codes 15 and 16 were rejected with residuals of 0.7 % to
+1.15 %, because the acceptance takes half the smaller neighbouring step
+plus 0.15 %. All 11 would lie within 3 %. The trim yield is 99.45 %.
+
+65. The on-time run's step is held fine only while a ramp runs
+==============================================================
+
+The on-time run spends about 12,000 time points at its 1 us step limit,
+most of them in the 400 us waits after each change of k. A limit of 1.5 us
+or 2 us throughout cut the time points by a quarter to a third but raised
+the Newton iterations per point, so the run cost more. KLU took twice as
+long. ngspice's device bypass saved 29 % but moved the settled on-times by
+up to 0.17 %. The run now has a 10 us limit, and a sine on a node of its
+own in the fixture, on only while the capacitor is let go and during the
+sink's measurements at k = 15, holds the step near 1 us there. Counted with
+libngspice's rusage at tt, the run took 6,503 time points and 27,227
+Newton iterations against 12,145 and 36,528. The on-times right after a
+change of k and the settled ones read within 0.016 % and 0.013 % of the
+1 us run at tt, and within 0.030 % and 0.017 % at ff_hot, with the sink
+measurements at k = 15 unchanged (signoff sim, one corner a run, outside
+CI).
+
+66. The first boost did not end early at the crossings
+======================================================
+
+Note 32 put the start-up misses at the crossed corners down to the sink's
+boost ending before the core ran at full current. Rerun at ff with high
+resistors after the 1 ms ramp, the first mirror's boost ended at 1979 us,
+about 1.2 ms after the core ran, and still the outputs took 534 us and the
+sink 660 us. The cause was the slow settling of vp and vnr. The boost now
+feeds two copies of the sink's k2 leg from four output stacks, and while it
+runs three more PMOS reference stacks and six NMOS feed units join vp, so
+vp carries four times the reference's current at the same density. The
+start-up then reads 361 us at tt, 319 us at ss_cold, 382 us at ff_hot,
+358 us with ss at 70 C and 484 us with ff and high resistors at 70 C, the
+last with 16 us to spare (startup deck, signoff sim, one corner a run).
+The boost's timer is discharged by a copy of the sink reference, so it runs
+only once the core does, and it ends at 973 us at tt and 1102 us with ff
+and high resistors, after the sink has settled.
+
+67. Boost legs 0.5 % strong
+===========================
+
+Built from cells of 4.06 um, the boost's two copies of the k2 leg held the
+boosted sink 0.5 % above its settled value, and the sink stepped down when
+the boost ended. At 4.08 um the boosted sink lies within 0.2 % of it at tt
+and with ff and high resistors.
+
+68. Parallel copies cost every whole-macro run
+==============================================
+
+Drawn as separate instances, the boost's parallel copies added about 110
+devices and 660 circuit equations to every whole-macro run. The matrix
+factor time per Newton iteration more than doubled and the ontime bench at
+tt took 39,268 iterations on 4,749 equations against 36,528 on 4,085.
+Equal parallel copies are now one instance with m, and mult gives their
+mismatch draw the sigma of the copies' mean. The boost holds no matched
+ratio that the rows judge once it has ended.
+
+69. A weakly held timer node stalled ngspice
+============================================
+
+A keeper held to a few nA by a bias of its own, and a kick detector that
+held the timer at vdd while vnrc sat near vdd, left the timer node within
+microvolts of vss on nanoamps once the boost had ended. After a trim code
+step ngspice then took 20 to 30 Newton iterations a time point for tens of
+microseconds, and the trim bench at ff_hot ran for more than 18 minutes
+where it had taken about 30 s. With the larger boost the operating point at
+ff_hot, 70 C, code 16 and k = 0 also failed gmin and source stepping and
+left the core off (replica 0.0 nA). The keeper now pulls the timer node
+straight to vss, as in the first mirror, and the operating point converges
+to the true point in all 63 cases checked (seven corners, nine cases of
+code, k, temperature and supply).

@@ -243,3 +243,65 @@ T1 to T7.
        sign-off took 187 CPU minutes at commit a49d18a, 111 at commit
        874aeb8, and 129 at commit 2b4f55c with the model, cosim, logic and
        flow benches.
+
+4. Review of crossed corners, more blocks and the fuse path
+===========================================================
+
+The review of the plan for crossed corners, the drawn mirror and sink,
+and the fuse-read path found five cases, U1 to U5. U4 belongs to the crossed
+corners and is covered now. The other four concern the fuse-read path, which
+is not built yet, and signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - A part read as unprogrammed when its mark fuse read intact, so one
+       weak mark fuse could untrim a shipped part at 0 C.
+     - serious
+     - A part is unprogrammed only when all seven fuses read intact; every
+       programmed word has even parity, and an odd word gives code 16 and
+       fuse_error; the production trim reads again under mlow and mhigh.
+     - Pending: the fuse bank, its bench and the register's fuse logic are
+       not built yet. The fuse bench's margin patterns, the logic bench's
+       single-fuse errors and a planted logic fault will cover it.
+   * - U2
+     - A code step after a read that follows reset would miss the
+       start-up row (about 631 us for the outputs at ff_hot).
+     - serious
+     - The bank reads at the release of the start-up's kick, before the
+       core and mirror settle.
+     - Pending: fuse_startup at codes 2 and 29, once the fuse path is
+       built.
+   * - U3
+     - The register's clock energy (about 24.5 nA a flip-flop at 1 MHz)
+       was outside every row.
+     - serious
+     - The fuse read needs no clock; the register is clocked only on the
+       converter's events or gated off, within 20 nA at 1 MHz, and the
+       datasheet gives its current.
+     - Pending: the datasheet figure from the logic bench's switching and
+       the library, with the fuse path.
+   * - U4
+     - The CPU budget could not close: 165 CPU minutes at commit 2acdaea
+       before the crossed corners, the sink under ripple and the model's
+       full mismatch were added.
+     - serious
+     - The on-time run keeps its 1 us step only while a ramp runs (design
+       note 65), and the model bench reads each code and k from its own
+       start (note 62). Each addition was counted against these cuts.
+     - CI prints the CPU time of each configuration; the README names the
+       run.
+   * - U5
+     - A read after every reset would untrim the part for up to 50 us.
+     - minor
+     - The read takes place only at the macro's own power-up, and the
+       trim code passes through no flip-flop.
+     - Pending: the logic bench's reset with a programmed word, once the
+       fuse path is built.

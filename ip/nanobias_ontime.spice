@@ -18,9 +18,9 @@
 * corner shift with its width. All cascodes drain into cd, under one stack
 * of lvt devices that takes ton.
 * Each leg is switched between its cascode and its strings (top) and at the
-* source (bottom). An off leg's strings are held at vrest through a tap at
-* about half their length, so that a string's charge spreads to its rest
-* level inside the string rather than through vrest.
+* source (bottom). An off leg's strings are held at a rest level through a
+* tap at about half their length, so that a string's charge spreads to its
+* rest level inside the string rather than through the rest node.
 * The bottom switch opens before the top one and closes after it, so that an
 * opening leg keeps the charge of its running strings and a closing leg
 * fills from its rest level. Opened in the other order, the strings went on
@@ -36,14 +36,16 @@ XU1C     cd     vnrc   a1     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 
 XU1_1    t1     vnr    m1_1   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; 480 um2 for 0.31 % sigma
 XU1_2    m1_1   vnr    m1_2   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1_3    m1_2   vnr    m1_3   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU1_4    m1_3   vnr    m1_4   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1_4    m1_3   vnr    m1_4u  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1_5    m1_4   vnr    m1_5   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1_6    m1_5   vnr    m1_6   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1_7    m1_6   vnr    m1_7   vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1_8    m1_7   vnr    b1     vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1S     a1     kt0    t1     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; top switch, short against switch charge, as XMRS
 XU1G     b1     kg0    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; bottom switch, as the reference's XMRD
-XU1R     m1_4   kr0    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the off strings at vrest from their middle
+XU1M     m1_4u  kt0    m1_4   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; splits the off string in halves, as the top switch
+XU1RL    m1_6   kr0    vrest_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rests the lower half from its middle
+XU1RU    m1_2   kr0    vrest_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rests the upper half from its middle
 
 *------------------------------------------------------------------------------
 * Leg k1, 2 x 10 nA, two strings of eight cells
@@ -55,7 +57,7 @@ XU2C2    cd     vnrc   a2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 
 XU2A_1   t2     vnr    m2a_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; 960 um2, 0.22 % sigma
 XU2A_2   m2a_1  vnr    m2a_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2A_3   m2a_2  vnr    m2a_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2A_4   m2a_3  vnr    m2a_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2A_4   m2a_3  vnr    m2a_4u vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2A_5   m2a_4  vnr    m2a_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2A_6   m2a_5  vnr    m2a_6  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2A_7   m2a_6  vnr    m2a_7  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,7 +65,7 @@ XU2A_8   m2a_7  vnr    b2     vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1
 XU2B_1   t2     vnr    m2b_1  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2B_2   m2b_1  vnr    m2b_2  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2B_3   m2b_2  vnr    m2b_3  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2B_4   m2b_3  vnr    m2b_4  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2B_4   m2b_3  vnr    m2b_4u vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2B_5   m2b_4  vnr    m2b_5  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2B_6   m2b_5  vnr    m2b_6  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2B_7   m2b_6  vnr    m2b_7  vss  sky130_fd_pr__nfet_01v8 w=4 l=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -72,7 +74,12 @@ XU2S1    a2     kt1    t2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XU2S2    a2     kt1    t2     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU2G1    b2     kg1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; bottom switch, as the reference's XMRD
 XU2G2    b2     kg1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU2R     m2a_4  kr1    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the off strings at vrest from their middle
+XU2MA    m2a_4u kt1    m2a_4  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; splits each off string in halves
+XU2MB    m2b_4u kt1    m2b_4  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU2RLA   m2a_6  kr1    vrest_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; rests each half from its middle
+XU2RLB   m2b_6  kr1    vrest_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU2RUA   m2a_2  kr1    vrest_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU2RUB   m2b_2  kr1    vrest_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *------------------------------------------------------------------------------
 * Leg k2, 4 x 10 nA, two strings of four cells
@@ -135,8 +142,8 @@ XU8G5    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.121
 XU8G6    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU8G7    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU8G8    b8     kg3    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU8R     m8a_1  kr3    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; taps at a third and two thirds, averaging near half
-XU8R2    m8b_2  kr3    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the off strings at vrest from their middle
+XU8R     m8a_1  kr3    vrest8 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; taps at a third and two thirds, averaging near half
+XU8R2    m8b_2  kr3    vrest8 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the off strings at vrest from their middle
 
 *------------------------------------------------------------------------------
 * Common stack on ton
@@ -162,17 +169,36 @@ XL8      ton    vnrc   cd     vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0
 *------------------------------------------------------------------------------
 * Rest level of the off strings
 *------------------------------------------------------------------------------
-* Two devices in series on vnr, the lower one 1.7 times as long, hold their
-* joint near VT ln 2.7 plus the upper one's DIBL share, whatever vnr,
-* because the lower one carries in its linear region what the upper one
-* carries in saturation. The level, near 36 mV at 27 C, was set from the
-* on-times right after a change of k at tt, ss_cold and ff_hot. Forced from
-* a stiff source instead, the on-times moved by about 1 % for each mV of
-* vrest, so the weak drive is kept on purpose.
-XRG1     vrest  vnr    rg     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=16.9 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; lower branch, L = 33.8
-XRG2     rg     vnr    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=16.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRU      vdd    vnr    vrest  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; upper branch, L = 20, about 1 nA
+* An off string must hold the gate charge of a running one, or every change
+* of k steps vnr. That level is a fixed share of VT (about 1.34 VT for the
+* long strings) at every corner, so it is read off a running copy of a leg
+* string, at the node where the copy's channel potential equals it. The copy
+* runs at the unit's density from vdd and follows temperature, corner and
+* supply with the legs. A generated level near 36 mV, from two small devices
+* on vnr, tracked neither temperature nor its own mismatch, and the on-times
+* right after a change of k missed 3 % at hot corners and on one sample.
+* A long string resting at one level still gives up drain charge for
+* microseconds after it opens, so the strings of k0 and k1 rest in halves,
+* each from the node of the copy that its own half matches. The strings of
+* four and three cells want a level about 1.2 mV apart from each other, so
+* k3 takes a tap one short cell above k2's. The taps were set from the
+* on-times right after a change of k in benches/blocks/kstep_tb.sp.
+XPC      vdd    vnrc   pa     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; as a leg's cascode finger
+XPS      pa     vdd    p0     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; always-on copy of a top switch
+XP_1     p0     vnr    p1     vss  sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; copy of a leg string, 120 um in all
+XP_2     p1     vnr    vrest_upper vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; upper halves' tap 96 um above the source
+XP_3     vrest_upper vnr vrest8 vss sky130_fd_pr__nfet_01v8 w=4 l=18.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP_4     vrest8 vnr    vrest  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; lifts k3's tap about 1.2 mV above k2's
+XP_5     vrest  vnr    p5     vss  sky130_fd_pr__nfet_01v8 w=4 l=18.1 ad=1.16 as=1.16 pd=8.58 ps=8.58           ; k2's tap 76.2 um above the source
+XP_6     p5     vnr    vrest_lower vss sky130_fd_pr__nfet_01v8 w=4 l=18.1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP_7     vrest_lower vnr p7   vss  sky130_fd_pr__nfet_01v8 w=4 l=13.333 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; lower halves' tap 40 um above the source
+XP_8     p7     vnr    p8     vss  sky130_fd_pr__nfet_01v8 w=4 l=13.333 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP_9     p8     vnr    pb     vss  sky130_fd_pr__nfet_01v8 w=4 l=13.333 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD      pb     vdd    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; always-on copy of a bottom switch
+XCVL     vrest_lower vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                ; 0.2 pF
+XCVU     vrest_upper vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                ; 0.2 pF
 XCV      vrest  vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                  ; 0.2 pF
+XCV8     vrest8 vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                  ; 0.2 pF
 
 *------------------------------------------------------------------------------
 * Switch order of each leg
@@ -266,6 +292,10 @@ Cw_a2    a2     vss 1f
 Cw_a4    a4     vss 1f
 Cw_a8    a8     vss 1f
 Cw_vrest vrest  vss 1f
+Cw_vrest8 vrest8 vss 1f
+Cw_vrestl vrest_lower vss 1f
+Cw_vrestu vrest_upper vss 1f
+Cw_pa    pa     vss 1f
 Cw_kt0   kt0    vss 1f
 Cw_kg0   kg0    vss 1f
 Cw_kr0   kr0    vss 1f

@@ -29,6 +29,7 @@ BITS = 5
 OUTPUT_COUNT = 4
 UNIT = 10e-9
 K_CODES = range(1, 16)
+LEGS = (1, 2, 4, 8)
 LIMIT = 0.03
 
 
@@ -147,6 +148,15 @@ class Dac:
         """Mean step from code to code, as a share of the mid-code current."""
         return (self.current(31) - self.current(0)) / 31 / self.current(MID_CODE)
 
+    def steps(self):
+        """Each step from code to code, as a share of the mid-code current."""
+        currents = np.array([self.current(code) for code in range(1 << BITS)])
+        return np.diff(currents) / self.current(MID_CODE)
+
+    def moved(self, fixed, bits):
+        """The same DAC with the fixed group's current and each binary group's moved by a share."""
+        return Dac(self.base * (1 + fixed), tuple(step * (1 + error) for step, error in zip(self.bits, bits)))
+
 
 def supply_sensitivity(low, high, low_vdd, high_vdd, middle):
     """Change of the current per volt of supply, as a share of the current at the middle."""
@@ -205,19 +215,34 @@ class Noise:
 #------------------------------------------------------------------------------
 @dataclass
 class Mismatch:
-    """One-sigma current errors, as shares.
+    """One-sigma current errors of the matched groups, as shares.
 
-    core is the untrimmed current; replica and output are one output leg
-    each against its nominal; sink_source is the sink's PMOS reference leg,
-    sink_reference its NMOS reference and sink_unit one 10 nA sink unit.
+    shared maps each group that scales the replica, the outputs and the sink
+    together (the core's loops and resistor segments, the sum diode and the
+    mirror's references) to its error on the replica at code 16. dac_fixed is
+    the error of the fixed group's current and dac_bits that of each binary
+    group's, bit 0 first. replica and output are one output stack each
+    against its nominal. sink_source is the sink's PMOS source,
+    sink_reference its NMOS reference and sink_legs the legs of 1, 2, 4 and 8
+    units, each against its own nominal current.
     """
 
-    core: float
+    shared: dict
     replica: float
     output: float
     sink_source: float
     sink_reference: float
-    sink_unit: float
+    sink_legs: tuple
+    dac_fixed: float = 0.0
+    dac_bits: tuple = (0.0,) * BITS
+
+    def __post_init__(self):
+        if len(self.sink_legs) != len(LEGS) or len(self.dac_bits) != BITS:
+            raise ValueError(f"the sink has {len(LEGS)} legs and the DAC {BITS} bits")
+
+    def shared_sigma(self):
+        """Untrimmed error of the groups that move every output together."""
+        return math.sqrt(sum(sigma ** 2 for sigma in self.shared.values()))
 
 
 class ModelMeter:
@@ -233,15 +258,17 @@ class ModelMeter:
 
 @dataclass
 class Part:
-    """One model part: untrimmed mid-code replica error, code, and errors after trim (None if rejected).
+    """One model part: untrimmed mid-code replica error, DAC steps, code, and errors after trim (None if rejected).
 
-    The mid code is 15.5 on the line through codes 8 and 24.
+    The mid code is 15.5 on the line through codes 8 and 24. The steps are
+    shares of the part's own code 16 replica current.
     """
 
     untrimmed: float
     code: int = None
     outputs: np.ndarray = None
     ontimes: np.ndarray = None
+    steps: np.ndarray = None
 
     def within(self, errors, limit):
         return errors is not None and bool(np.all(np.abs(errors) <= limit))
@@ -273,36 +300,53 @@ class Yield:
         errors = np.concatenate([getattr(part, name) for part in self.parts if part.code is not None])
         return float(errors[np.argmax(np.abs(errors))])
 
+    def step_spread(self):
+        """Mean and sigma of each code step over every part, as shares of the mid-code current."""
+        steps = np.array([part.steps for part in self.parts])
+        return steps.mean(axis=0), steps.std(axis=0)
+
+
+def leg_units(k):
+    """Units that each leg adds at k, for the legs of 1, 2, 4 and 8 units."""
+    return np.array([units if k & units else 0 for units in LEGS], float)
+
 
 def monte_carlo(dac, mismatch, sink_ratio, samples=2000, seed=1, limit=LIMIT):
     """Trim each sample part with the production trim and count the parts within the limit.
 
-    dac holds the nominal replica current at each code. A part's replica is
-    the nominal times (1 + core error)(1 + replica error), each output the
-    same with its own output error instead. The sink at k is k times half the
-    part's reference, times sink_ratio (the nominal sink against half the
-    replica), its source, reference and unit errors. An on-time is
-    C dV / I, so its error is k 10 nA / I - 1.
+    dac holds the nominal replica current at each code. A part draws every
+    group on its own. Its DAC has the fixed group and each binary group
+    moved by their errors, and its replica is that DAC times every shared
+    error and the replica stack's error. Each output is the same with its
+    own stack's error instead. The sink at k is k times half the part's
+    reference, times sink_ratio (the nominal sink against half the replica),
+    its source and reference errors, and the errors of the legs that k
+    turns on, each weighted by its units. An on-time is C dV / I, so its
+    error is k 10 nA / I - 1.
     """
     if samples < 1:
         raise ValueError("at least one sample")
     random = np.random.default_rng(seed)
     k = np.array(K_CODES, float)
+    units = np.array([leg_units(code) for code in K_CODES])
     parts = []
     for _ in range(samples):
-        core = 1 + mismatch.core * random.standard_normal()
+        shared = np.prod([1 + sigma * random.standard_normal() for sigma in mismatch.shared.values()])
+        part_dac = dac.moved(mismatch.dac_fixed * random.standard_normal(),
+                             np.array(mismatch.dac_bits) * random.standard_normal(BITS))
         replica = 1 + mismatch.replica * random.standard_normal()
         outputs = 1 + mismatch.output * random.standard_normal(OUTPUT_COUNT)
         source = 1 + mismatch.sink_source * random.standard_normal()
         reference = 1 + mismatch.sink_reference * random.standard_normal()
-        units = 1 + mismatch.sink_unit * random.standard_normal(len(k)) / np.sqrt(k)
-        part = Part(dac.mid_code() * core * replica / TARGET - 1)
+        legs = 1 + np.array(mismatch.sink_legs) * random.standard_normal(len(LEGS))
+        part = Part(part_dac.mid_code() * shared * replica / TARGET - 1, steps=part_dac.steps())
         parts.append(part)
         try:
-            part.code = trim(ModelMeter(dac, core * replica)).code
+            part.code = trim(ModelMeter(part_dac, shared * replica)).code
         except TrimRejected:
             continue
-        nominal = dac.current(part.code) * core
+        nominal = part_dac.current(part.code) * shared
         part.outputs = nominal * outputs / TARGET - 1
-        part.ontimes = k * UNIT / (k * nominal / 2 * sink_ratio * source * units / reference) - 1
+        sink = nominal / 2 * sink_ratio * source / reference * (units @ legs)
+        part.ontimes = k * UNIT / sink - 1
     return Yield(parts, limit)

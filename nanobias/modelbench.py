@@ -6,13 +6,14 @@ import math
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from nanobias import kit, model
+from nanobias import kit, model, tempco
 from nanobias.core import missing_cells
-from nanobias.meter import CODE_SETTLE, TOP, Bench, MeterError
+from nanobias.meter import CODE_SETTLE, OUTPUTS, TOP, Bench, MeterError
 from nanobias.trim import TARGET, bench_command
 
 TEMPS = (0.0, 10.0, 27.0, 40.0, 55.0, 70.0)
@@ -20,47 +21,85 @@ TEMPS = (0.0, 10.0, 27.0, 40.0, 55.0, 70.0)
 # and 55 C are compared only.
 FIT_TEMPS = (0.0, 27.0, 70.0)
 LINE_VDD = (1.5, 1.9)
+# Each code and each k is read from its own start at the operating point.
+# Stepped in one powered run, the codes took 5 s to 95 s each at tt against
+# about 8 s a start, and code 31 read 0.1 % off the sum of the single bits.
 DAC_CODES = (16, 0, 1, 2, 4, 8, 31)
 SINK_K = 1
 SAMPLES = 2000
+STEP_REPORT = (15, 7, 0)
 SEED = 20
 YIELD_CORNER = "tt"
 
 PTAT = "xdut.xcore.r2"
 CTAT = "xdut.xcore.va"
 SINK = "vhold#branch"
+READINGS = ("rep", *OUTPUTS, SINK)
+# The moved DAC runs read the fixed group at code 0 and each bit alone
+MOVED_CODES = (0, 1, 2, 4, 8, 16)
 
 NOISE_DECK = kit.ROOT / "benches" / "noise.sp"
 
-# sw_mm_vth0 of each device in the kit's models_global.spice, V um
-MISMATCH_PARAMETER = "sw_mm_vth0_sky130_fd_pr__{}"
+# Mismatch coefficients in the kit's models_global.spice, V um for the
+# thresholds and share um for the resistor body
+MISMATCH_PARAMETERS = {
+    "nfet_01v8":     "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
+    "nfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt",
+    "pfet_01v8":     "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
+    "res_xhigh_po":  "sw_mm_sky130_fd_pr__res_xhigh_po",
+}
 MODELS_GLOBAL = Path("sky130A") / "libs.tech" / "combined" / "continuous" / "models_global.spice"
 
 #------------------------------------------------------------------------------
 # Matched groups
 #------------------------------------------------------------------------------
 # Groups in the schematic cells by instance name. Each output stack is read
-# on its own output in one run, the sink groups on the sink current at k = 1.
+# on its own output in one run, the sink's source and reference on the sink
+# current at k = 1, and each leg at k equal to its units.
 OUTPUT_STACKS = {output: [f"xmirror.xmo{leg}_{index}" for index in range(1, 8)]
                  for output, leg in (("out0", "0"), ("out1", "1"), ("out2", "2"), ("out3", "3"), ("rep", "r"))}
 SINK_GROUPS = {
-    "sink_source": [f"xmirror.xms_{index}" for index in range(1, 15)],
+    "sink_source":    [f"xmirror.xms_{index}" for index in range(1, 15)],
     "sink_reference": [f"xmirror.xmr_{index}" for index in range(1, 9)],
-    "sink_unit": [f"xontime.xu1_{index}" for index in range(1, 9)],
+}
+SINK_LEGS = {
+    1: [f"xontime.xu1_{index}" for index in range(1, 9)],
+    2: [f"xontime.xu2{string}_{index}" for string in "ab" for index in range(1, 9)],
+    4: [f"xontime.xu4{string}_{index}" for string in "ab" for index in range(1, 5)],
+    8: [f"xontime.xu8{string}_{index}" for string in "abc" for index in range(1, 4)],
+}
+# Mirror references, read on the replica
+MIRROR_GROUPS = {
+    "MN1": ["xmirror.xmn1"],
+    "MN2": ["xmirror.xmn2", "xmirror.xmn3"],
+    "MP":  [f"xmirror.xmp_{index}" for index in range(1, 8)],
 }
 # Groups of the drawn core by gate and channel nets, read on the replica
 CORE_GROUPS = {
-    "M1": ("vn1", {"n1s", "vss"}),
-    "M2": ("vn1", {"n2s", "r2"}),
-    "M3": ("va", {"n3s", "vss"}),
-    "MSC": ("va", {"scs", "vss"}),
+    "M1":   ("vn1", {"n1s", "vss"}),
+    "M2":   ("vn1", {"n2s", "r2"}),
+    "M3":   ("va",  {"n3s", "vss"}),
+    "MSC":  ("va",  {"scs", "vss"}),
     "MSPA": ("vn1", {"sps", "spm"}),
     "MSPB": ("vn1", {"spm", "vss"}),
-    "MP1": ("vpp", {"p1s", "vdd"}),
-    "MP2": ("vpp", {"p2s", "vdd"}),
-    "MP3": ("vpc", {"p3s", "vdd"}),
-    "MP4": ("vpc", {"p4s", "vdd"}),
+    "MP1":  ("vpp", {"p1s", "vdd"}),
+    "MP2":  ("vpp", {"p2s", "vdd"}),
+    "MP3":  ("vpc", {"p3s", "vdd"}),
+    "MP4":  ("vpc", {"p4s", "vdd"}),
+    "MSD":  ("vps", {"psc", "vdd"}),
+    "MSDC": ("vcp", {"vps", "psc"}),
 }
+# Trim DAC groups, the fixed group first, read on the replica at its codes
+DAC_UNITS = {
+    "fixed": ("vps", {"gf", "vdd"}),
+    **{bit: ("vps", {f"g{bit}", "vdd"}) for bit in range(model.BITS)},
+}
+DAC_CASCODES = {
+    "fixed": ("vcp", {"itrim", "gf"}),
+    **{bit: ("vcp", {f"h{bit}", f"g{bit}"}) for bit in range(model.BITS)},
+}
+# Resistor segments by the net at the top of each chain down to vss
+RESISTOR_CHAINS = {"RP": "r2", "RC": "va"}
 
 
 class Device:
@@ -80,14 +119,13 @@ class Device:
 
 
 def mismatch_coefficients(pdk_root=None):
-    """The kit's threshold mismatch coefficient of each 1.8 V device, in V um."""
+    """The kit's mismatch coefficient of each 1.8 V device's threshold, in V um, and of res_xhigh_po's body."""
     path = Path(pdk_root or os.environ.get("PDK_ROOT", "")) / MODELS_GLOBAL
     if not path.is_file():
         raise MeterError(f"the kit file {path} is missing")
     text = path.read_text()
     coefficients = {}
-    for name in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"):
-        parameter = MISMATCH_PARAMETER.format(name)
+    for name, parameter in MISMATCH_PARAMETERS.items():
         match = re.search(rf"^\+?\s*{parameter}\s*=\s*([-+0-9.eE]+)", text, re.M)
         if not match:
             raise MeterError(f"the kit states no {parameter}")
@@ -155,6 +193,128 @@ def shifted(devices, coefficients):
 
 
 #------------------------------------------------------------------------------
+# Resistor segments
+#------------------------------------------------------------------------------
+# The kit's res_xhigh_po body is rbody0 (1 + sw_mm mismatch_factor
+# MC_MM_SWITCH AGAUSS(0, 1, 1) / sqrt(w l mult)). The moved copy adds the
+# parameter sigmas to that draw, so a segment moves by that many of its own
+# sigmas exactly as a mismatch sample would move it. Its heads keep their
+# own draw, about 110 Ohm against 1.84 MOhm of body.
+RESISTOR = "sky130_fd_pr__res_xhigh_po"
+MOVED = "_moved"
+DRAW = "mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult)"
+MOVED_DRAW = "mismatch_factor*(MC_MM_SWITCH*AGAUSS(0,1.0,1)+sigmas)/sqrt(w*l*mult)"
+
+
+class Segment:
+    """One res_xhigh_po segment of the core: its instance and size in um."""
+
+    def __init__(self, instance, width, length, mult=1.0):
+        self.instance = instance
+        self.width = width
+        self.length = length
+        self.mult = mult
+
+    def sigma(self, coefficients):
+        return coefficients["res_xhigh_po"] / math.sqrt(self.width * self.length * self.mult)
+
+
+def core_block(text, netlist):
+    match = re.search(r"^\.subckt\s+nanobias_core\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise MeterError(f"{netlist} does not define nanobias_core")
+    return match
+
+
+def core_segments(netlist):
+    """(segment, first net, second net) of every res_xhigh_po segment of the core."""
+    found = []
+    for line in core_block(Path(netlist).read_text(), netlist)[0].splitlines():
+        fields = line.split(";")[0].split()
+        if len(fields) < 5 or not fields[0].lower().startswith("x"):
+            continue
+        cell = re.fullmatch(rf"{RESISTOR}_(\d+)p(\d+)", fields[4].lower())
+        if not cell:
+            continue
+        parameters = dict(field.lower().split("=", 1) for field in fields[5:] if "=" in field)
+        try:
+            length, mult = float(parameters["l"]), float(parameters.get("mult", "1"))
+        except (KeyError, ValueError):
+            raise MeterError(f"the core's segment {fields[0]} has no length") from None
+        width = float(f"{cell[1]}.{cell[2]}")
+        found.append((Segment(fields[0].lower(), width, length, mult), fields[1].lower(), fields[2].lower()))
+    return found
+
+
+def resistor_chain(netlist, top):
+    """The core's segments in series from the net top down to vss, in order."""
+    remaining = [entry for entry in core_segments(netlist) if {entry[1], entry[2]} != {"vss"}]
+    chain, node = [], top
+    while node != "vss":
+        touching = [entry for entry in remaining if node in entry[1:]]
+        if len(touching) != 1:
+            raise MeterError(f"{len(touching)} segments of the core meet {node} on the chain from {top}, not one")
+        segment, first, second = touching[0]
+        remaining.remove(touching[0])
+        chain.append(segment)
+        node = second if node == first else first
+    return chain
+
+
+def moved_resistor(chains, pdk_root=None):
+    """The kit's res_xhigh_po with its temperature coefficient and a parameter sigmas, and one parameter a chain."""
+    try:
+        models, cells = tempco.kit_files(pdk_root)
+        body = tempco.restored_body(tempco.subckt(models.read_text(), tempco.BODY))
+        restored = tempco.restored_cells(cells.read_text())
+    except tempco.TempcoError as error:
+        raise MeterError(f"no moved resistor copy: {error}") from None
+    if body.count(DRAW) != 1:
+        raise MeterError(f"{tempco.BODY} no longer draws its body's mismatch as {DRAW}")
+    body = body.replace(DRAW, MOVED_DRAW).replace(tempco.COPY, tempco.COPY + MOVED)
+    body, count = re.subn(rf"^(\.subckt\s+{tempco.COPY}{MOVED}\s.*?mult=1)", r"\g<1> sigmas=0", body, count=1,
+                          flags=re.M | re.I)
+    if count != 1:
+        raise MeterError(f"{tempco.BODY} no longer takes mult on its .subckt line")
+
+    moved = []
+    for width, cell in zip(tempco.WIDTHS, restored):
+        name = f"{tempco.BODY}_{width}"
+        cell = re.sub(rf"^(\.subckt\s+{name})(\s.*)$", rf"\g<1>{MOVED}\g<2> sigmas=0", cell, flags=re.M | re.I)
+        cell = re.sub(rf"^(\.ends\s+{name})\b", rf"\g<1>{MOVED}", cell, flags=re.M | re.I)
+        cell, count = re.subn(rf"^(.*\s{tempco.COPY})(\s.*)$", rf"\g<1>{MOVED}\g<2> sigmas=sigmas", cell, flags=re.M)
+        if count != 1 or f"{name}{MOVED}" not in cell:
+            raise MeterError(f"the kit's cell {name} no longer has the expected form")
+        moved.append(cell)
+    parameters = "".join(f".param {chain_parameter(name)}=0\n" for name in chains)
+    head = f"* {tempco.BODY} moved by a number of its own sigmas, written by nanobias/modelbench.py; do not edit"
+    return "\n\n".join([head + "\n" + parameters, body, *moved]) + "\n"
+
+
+def chain_parameter(name):
+    return f"sigmas_{name.lower()}"
+
+
+def moved_netlist(netlist, chains):
+    """The netlist with each chain's segments calling the moved cells, moved by the chain's parameter."""
+    text = Path(netlist).read_text()
+    block = core_block(text, netlist)
+    owner = {segment.instance: name for name, chain in chains.items() for segment in chain}
+    lines = []
+    for line in block[0].splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0].lower() in owner:
+            cell = fields[4]
+            code = line.split(";")[0].rstrip().replace(f" {cell}", f" {cell}{MOVED}", 1)
+            line = f"{code} sigmas={{{chain_parameter(owner[fields[0].lower()])}}}"
+            del owner[fields[0].lower()]
+        lines.append(line)
+    if owner:
+        raise MeterError(f"the segments {sorted(owner)} are not in {netlist}")
+    return text[:block.start()] + "\n".join(lines) + text[block.end():]
+
+
+#------------------------------------------------------------------------------
 # Block runs
 #------------------------------------------------------------------------------
 def sheet_resistance(header):
@@ -174,18 +334,26 @@ def read(powered, names, settle=CODE_SETTLE):
     return values
 
 
+def settled(bench, vdd, code=model.MID_CODE, k=SINK_K, alters=(), temp=model.REFERENCE_TEMP, names=READINGS):
+    """Readings of one start at the operating point, replica on."""
+    return read(bench.settle_up(code, temp=temp, vdd=vdd, rep_en=1, k=k, alters=alters), names)
+
+
+def dac_codes(bench, vdd, codes, alters=()):
+    """Replica at each code, each from its own start."""
+    return {code: settled(bench, vdd, code, alters=alters, names=("rep",))["rep"] for code in codes}
+
+
+def sink_legs(bench, vdd, legs, alters=()):
+    """Sink current at k equal to each leg's units, each from its own start."""
+    return {units: settled(bench, vdd, k=units, alters=alters, names=(SINK,))[SINK] for units in legs}
+
+
 def core_over_temperature(bench, vdd):
-    """Replica at code 16 and the voltages on both loop resistors at each temperature."""
-    readings = {}
-    for temp in TEMPS:
-        powered = bench.settle_up(model.MID_CODE, temp=temp, vdd=vdd, rep_en=1, k=SINK_K)
-        readings[temp] = read(powered, ("rep", PTAT, CTAT, SINK))
-        if temp == model.REFERENCE_TEMP:
-            codes = {model.MID_CODE: readings[temp]["rep"]}
-            for code in DAC_CODES[1:]:
-                powered.set(code=code)
-                codes[code] = read(powered, ("rep",))["rep"]
-    return readings, codes
+    """Outputs and sink at code 16 and the voltages on both loop resistors at each temperature."""
+    readings = {temp: settled(bench, vdd, temp=temp, names=(*READINGS, PTAT, CTAT)) for temp in TEMPS}
+    codes = {model.MID_CODE: readings[model.REFERENCE_TEMP]["rep"]}
+    return readings, codes | dac_codes(bench, vdd, DAC_CODES[1:])
 
 
 def line_step(bench):
@@ -197,45 +365,94 @@ def line_step(bench):
     return ends
 
 
-def mismatch(bench, netlist, vdd, nominal):
-    """One-sigma errors from runs with each matched group moved by its devices' own sigma.
+def mismatch(bench, netlist, vdd, nominal, codes, chains):
+    """One-sigma errors from runs with each matched group moved by its own sigma.
 
-    Each device of a group moves by its own sigma at once, and the change is
-    divided by the square root of the group's size. That is the group's
-    sigma when its devices weigh equally, as the units of a stack or an
-    array do.
+    Each device or segment of a group moves by its own sigma at once, and the
+    change is divided by the square root of the group's size. That is the
+    group's sigma when its members weigh equally, as the units of a stack,
+    an array or a resistor chain do. nominal holds the readings at code 16
+    and k = 1, codes the replica at DAC_CODES, both from the same schedule.
     """
     coefficients = mismatch_coefficients()
     lines = []
 
     def moved(devices):
-        powered = bench.settle_up(model.MID_CODE, temp=model.REFERENCE_TEMP, vdd=vdd, rep_en=1, k=SINK_K,
-                                  alters=shifted(devices, coefficients))
-        return read(powered, ("rep", "out0", "out1", "out2", "out3", SINK))
+        return settled(bench, vdd, alters=shifted(devices, coefficients))
 
-    def share(values, name, devices):
-        return abs(values[name] / nominal[name] - 1) / math.sqrt(len(devices))
+    def share(change, reference, size):
+        return abs(change / reference) / math.sqrt(size)
 
-    # output stacks and the sink's source together, each read on its own leg
+    # Output stacks and the sink's source together, each read on its own leg
     stacks = {output: named_group(netlist, names) for output, names in OUTPUT_STACKS.items()}
     source = named_group(netlist, SINK_GROUPS["sink_source"])
     values = moved([item for devices in stacks.values() for item in devices] + source)
-    legs = {output: share(values, output, devices) for output, devices in stacks.items()}
-    sigmas = {"replica": legs.pop("rep"), "output": max(legs.values()),
-              "sink_source": share(values, SINK, source)}
-    for name in ("sink_reference", "sink_unit"):
-        devices = named_group(netlist, SINK_GROUPS[name])
-        sigmas[name] = share(moved(devices), SINK, devices)
+    outputs = {output: share(values[output] - nominal[output], nominal[output], len(devices))
+               for output, devices in stacks.items()}
+    sink = {"sink_source": share(values[SINK] - nominal[SINK], nominal[SINK], len(source))}
+    reference = named_group(netlist, SINK_GROUPS["sink_reference"])
+    sink["sink_reference"] = share(moved(reference)[SINK] - nominal[SINK], nominal[SINK], len(reference))
 
-    core = {}
+    # Sink legs, each read at k equal to its units
+    legs = {units: named_group(netlist, names) for units, names in SINK_LEGS.items()}
+    plain = {SINK_K: nominal[SINK]} | sink_legs(bench, vdd, [units for units in model.LEGS if units != SINK_K])
+    shifted_legs = sink_legs(bench, vdd, model.LEGS,
+                             shifted([item for devices in legs.values() for item in devices], coefficients))
+    sink["sink_legs"] = tuple(share(shifted_legs[units] - plain[units], plain[units], len(legs[units]))
+                              for units in model.LEGS)
+    for units, sigma in zip(model.LEGS, sink["sink_legs"]):
+        lines.append(f"# mismatch sink leg of {units}: {len(legs[units])} devices, {100 * sigma:.3f} % of its "
+                     f"{-1e9 * plain[units]:.4f} nA")
+
+    # DAC units and cascodes, each group read at its own code
+    dac = {}
+    for kind, groups in (("units", DAC_UNITS), ("cascodes", DAC_CASCODES)):
+        members = {group: core_group(netlist, gate, channel) for group, (gate, channel) in groups.items()}
+        currents = dac_codes(bench, vdd, MOVED_CODES,
+                             shifted([item for devices in members.values() for item in devices], coefficients))
+        base = currents[0] - codes[0]
+        dac[kind] = {"fixed": (len(members["fixed"]), share(base, codes[0], len(members["fixed"])))}
+        for bit in range(model.BITS):
+            code = 1 << bit
+            dac[kind][bit] = (len(members[bit]), share(currents[code] - codes[code] - base, codes[code] - codes[0],
+                                                       len(members[bit])))
+    for group in DAC_UNITS:
+        (units, unit), (cascodes, cascode) = dac["units"][group], dac["cascodes"][group]
+        name = "fixed group" if group == "fixed" else f"bit {group}"
+        lines.append(f"# mismatch DAC {name}: {units} units {100 * unit:.3f} % ({100 * unit * math.sqrt(units):.3f} "
+                     f"% a unit), {cascodes} cascodes {100 * cascode:.3f} % of its current")
+    combined = {group: math.hypot(dac["units"][group][1], dac["cascodes"][group][1]) for group in DAC_UNITS}
+
+    # Groups that scale every output, each read on the replica
+    shared = {}
     for name, (gate, channel) in CORE_GROUPS.items():
         devices = core_group(netlist, gate, channel)
-        core[name] = share(moved(devices), "rep", devices)
-        lines.append(f"# mismatch {name}: {len(devices)} devices, {100 * core[name]:.3f} % of the replica")
-    sigmas["core"] = math.sqrt(sum(value ** 2 for value in core.values()))
-    for name, value in sigmas.items():
-        lines.append(f"# mismatch sigma {name}: {100 * value:.3f} %")
-    return model.Mismatch(**sigmas), lines
+        shared[name] = share(moved(devices)["rep"] - nominal["rep"], nominal["rep"], len(devices))
+        lines.append(f"# mismatch {name}: {len(devices)} devices, {100 * shared[name]:.3f} % of the replica")
+    for name, names in MIRROR_GROUPS.items():
+        devices = named_group(netlist, names)
+        shared[name] = share(moved(devices)["rep"] - nominal["rep"], nominal["rep"], len(devices))
+        lines.append(f"# mismatch {name}: {len(devices)} devices, {100 * shared[name]:.3f} % of the replica")
+    for name, chain in chains.items():
+        parameter = chain_parameter(name)
+        bench.session.command(f"alterparam {parameter}=1")
+        try:
+            values = settled(bench, vdd)
+        finally:
+            bench.session.command(f"alterparam {parameter}=0")
+        shared[name] = share(values["rep"] - nominal["rep"], nominal["rep"], len(chain))
+        lines.append(f"# mismatch {name}: {len(chain)} segments of {100 * chain[0].sigma(coefficients):.3f} % each, "
+                     f"{100 * shared[name]:.3f} % of the replica")
+
+    sigmas = model.Mismatch(shared, outputs.pop("rep"), max(outputs.values()), sink["sink_source"],
+                            sink["sink_reference"], sink["sink_legs"], combined["fixed"],
+                            tuple(combined[bit] for bit in range(model.BITS)))
+    lines += [f"# mismatch sigma shared: {100 * sigmas.shared_sigma():.3f} %",
+              f"# mismatch sigma replica: {100 * sigmas.replica:.3f} %",
+              f"# mismatch sigma output: {100 * sigmas.output:.3f} %",
+              f"# mismatch sigma sink_source: {100 * sigmas.sink_source:.3f} %",
+              f"# mismatch sigma sink_reference: {100 * sigmas.sink_reference:.3f} %"]
+    return sigmas, lines
 
 
 #------------------------------------------------------------------------------
@@ -301,6 +518,17 @@ def spread(result):
             f"# model on-times worst {100 * result.worst('ontimes'):+.3f} %"]
 
 
+def step_spread(result):
+    """Spread of the model parts' DAC steps, the carry from 15 to 16 first, as comment lines."""
+    mean, sigma = result.step_spread()
+    largest = max(np.max(part.steps) for part in result.parts)
+    steps = ", ".join(f"{100 * mean[code]:.3f} % and {100 * sigma[code]:.3f} % from {code} to {code + 1}"
+                      for code in STEP_REPORT)
+    return [f"# model DAC steps, mean and sigma of the mid-code current: {steps}",
+            f"# model DAC step sigma largest {100 * np.max(sigma):.3f} % from {np.argmax(sigma)} to "
+            f"{np.argmax(sigma) + 1}, largest step of any part {100 * largest:.3f} %"]
+
+
 def write_parts(result, path):
     """Each model part as one line: untrimmed error, code, worst output and worst on-time, in %."""
     rows = ["untrimmed_pct,code,worst_output_pct,worst_ontime_pct"]
@@ -318,7 +546,17 @@ def model_bench(corner, top=TOP, settle=None):
     """Fit the model to block runs at the corner and compare it with the extracted core over temperature."""
     cells = missing_cells(corner.netlist)
     sheet = sheet_resistance(corner.header)
-    bench = Bench(corner, "model", top, cells=cells, probes=(PTAT, CTAT, SINK))
+
+    # Copy of the netlist whose resistor chains can be moved
+    chains = {name: resistor_chain(corner.netlist, net) for name, net in RESISTOR_CHAINS.items()}
+    folder = Path(corner.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "model_cells.spice"
+    netlist.write_text(moved_netlist(corner.netlist, chains))
+    resistor = folder / "res_xhigh_po_moved.spice"
+    resistor.write_text(moved_resistor(chains))
+    bench = Bench(replace(corner, netlist=netlist), "model", top, cells=[*cells, resistor],
+                  probes=(PTAT, CTAT, SINK))
     lines = [f"# {bench.corner}"]
 
     readings, codes = core_over_temperature(bench, corner.vdd)
@@ -356,15 +594,13 @@ def model_bench(corner, top=TOP, settle=None):
 
     if corner.name == YIELD_CORNER and not corner.seed:
         nominal = readings[model.REFERENCE_TEMP]
-        outputs = read(bench.settle_up(model.MID_CODE, temp=model.REFERENCE_TEMP, vdd=corner.vdd, rep_en=1,
-                                       k=SINK_K), ("rep", "out0", "out1", "out2", "out3", SINK))
-        sigmas, text = mismatch(bench, corner.netlist, corner.vdd, outputs)
+        sigmas, text = mismatch(bench, corner.netlist, corner.vdd, nominal, codes, chains)
         lines += text
         sink_ratio = -nominal[SINK] / (SINK_K * nominal["rep"] / 2)
         lines.append(f"# sink at k = {SINK_K}: {-1e9 * nominal[SINK]:.4f} nA, {100 * (sink_ratio - 1):+.3f} % "
                      "against half the replica")
         result = model.monte_carlo(dac, sigmas, sink_ratio, SAMPLES, SEED)
-        lines += spread(result)
+        lines += spread(result) + step_spread(result)
         write_parts(result, Path(corner.folder) / "model_parts.csv")
         lines += [f"yield_pct = {result.output_pct:.2f}",
                   f"ontime_yield_pct = {result.ontime_pct:.2f}"]

@@ -11,9 +11,13 @@ from nanobias.trim import bench_command, describe, trim_replica
 
 UNIT = 10e-9
 SINK_SETTLE = 1.5e-3
-# The ramps keep a 1 us step limit. With 2.5 us the first on-time at ff_hot
-# read 0.6 % longer.
+# The fixture's pacing source holds the time step near 1 us while a ramp or
+# the sink's measurements at k = 15 run, so the run's own limit only bounds
+# the waits. A 2.5 us limit throughout moved the first on-time at ff_hot by
+# 0.6 %, and 1.5 us or 2 us throughout cost more Newton iterations than they
+# saved time points.
 RAMP_STEP = 1e-6
+WAIT_STEP = 10e-6
 K_CODES = range(1, 16)
 K_SETTLE = 2e-6
 STEADY_SETTLE = 400e-6
@@ -71,17 +75,20 @@ def capacitor(run, window):
     return value
 
 
-def program(farads, start):
-    """Release and k pin programs for two on-times at every k in K_ORDER, and their release times.
+def program(farads, start, settled=True):
+    """Release and k pin programs for the on-times at every k in K_ORDER, and their release times.
 
     The first k of K_ORDER is set from power-up. Every later k is set
-    K_SETTLE before its first release, and its second ramp starts
-    STEADY_SETTLE after the first has ended. Each ramp gets RAMP_LIMIT times
-    its expected length before the capacitor is charged again. The releases
-    go in turn to the four release sources in series, each 0 while idle, the
+    K_SETTLE before its first release. With settled=True a second ramp at
+    the same k starts STEADY_SETTLE after the first has ended. Without it,
+    the next change of k waits STEADY_SETTLE instead, so that every change
+    still starts from a settled sink. Each ramp gets RAMP_LIMIT times its
+    expected length before the capacitor is charged again. The releases go
+    in turn to the four release sources in series, each 0 while idle, the
     first 1 while held and the others -1 while released.
     """
     stepped, steady = {}, {}
+    kinds = (stepped, steady) if settled else (stepped,)
     bits = {bit: [(0.0, K_ORDER[0] >> bit & 1)] for bit in range(4)}
     held = [[(0.0, 1 if source == 0 else 0)] for source in range(len(RELEASE_SOURCES))]
     now = start
@@ -90,15 +97,15 @@ def program(farads, start):
         for bit in range(4):
             bits[bit] += [(now, previous >> bit & 1), (now + EDGE, k >> bit & 1)]
         release = now + K_SETTLE
-        for releases in (stepped, steady):
+        for releases in kinds:
             end = release + RAMP_LIMIT * farads * SWING / (k * UNIT)
-            source = ramps * len(RELEASE_SOURCES) // (2 * len(K_CODES))
+            source = ramps * len(RELEASE_SOURCES) // (len(kinds) * len(K_CODES))
             on, off = (1, 0) if source == 0 else (0, -1)
             held[source] += [(release, on), (release + EDGE, off), (end, off), (end + EDGE, on)]
             releases[k] = release + EDGE / 2
             ramps += 1
             release = end + EDGE + STEADY_SETTLE
-        now = end + EDGE + RECHARGE
+        now = end + EDGE + (RECHARGE if settled else STEADY_SETTLE)
     programs = {f"vset_k{bit}": points for bit, points in bits.items()}
     return programs | dict(zip(RELEASE_SOURCES, held)), stepped, steady, now
 
@@ -193,20 +200,29 @@ def ramp_time(run, release, k):
     return time
 
 
-def ontime_bench(corner, top=TOP, settle=SETTLE):
-    """Trim at 27 C and 1.7 V, then time the ramp on ton at every k in one run at the corner."""
-    bench = Bench(corner, "ontime", top, settle)
+def ontime_bench(corner, top=TOP, settle=SETTLE, settled=True):
+    """Trim at 27 C and 1.7 V, then time the ramp on ton at every k in one run at the corner.
+
+    settled=False times only the ramps right after each change of k. The
+    sink's capacitance and output impedance at k = 15 are read at the
+    corners, not on the mismatch samples, whose rows need the on-times only.
+    """
+    bench = Bench(corner, "ontime" if settled else "kstep", top, settle)
     result, _ = trim_replica(bench)
     lines = [f"# {bench.corner}"] + describe(result)
 
     # The sink's boost holds until about 1 ms after power-up at ss_cold, and
     # vnr takes a few hundred microseconds to lose the step at its end, so the
     # ramps start later than the trim reads.
-    programs, stepped, steady, now = program(CAP_TYPICAL, SINK_SETTLE)
-    programs, windows, now = tail_program(programs, now)
+    programs, stepped, steady, now = program(CAP_TYPICAL, SINK_SETTLE, settled)
+    paced = now
+    tail = settled and not corner.seed
+    if tail:
+        programs, windows, now = tail_program(programs, now)
     programs, window, stop = capacitor_program(programs, now)
+    programs["vpace_on"] = [(0.0, 0), (paced, 0), (paced + EDGE, 1)]
     run = bench.run(result.code, temp=corner.temp, vdd=corner.vdd, k=K_ORDER[0], mode="ontime",
-                    stop=stop, programs=programs, step=RAMP_STEP)
+                    stop=stop, programs=programs, step=WAIT_STEP)
     farads = capacitor(run, window)
     lines.append(f"# on-time capacitor {1e12 * farads:.4f} pF at {corner.name}")
 
@@ -216,26 +232,40 @@ def ontime_bench(corner, top=TOP, settle=SETTLE):
     times = {}
     for previous, k in zip(K_ORDER, K_ORDER[1:]):
         expected = farads * SWING / (k * UNIT)
-        after, times[k] = (ramp_time(run, releases[k], k) for releases in (stepped, steady))
+        after = ramp_time(run, stepped[k], k)
+        settled_text = ""
+        if settled:
+            times[k] = ramp_time(run, steady[k], k)
+            settled_text = f"{1e6 * times[k]:.4f} us settled, "
         lines.append(f"# k = {previous} to {k}: {1e6 * after:.4f} us right after the change, "
-                     f"{1e6 * times[k]:.4f} us settled, against {1e6 * expected:.4f} us")
+                     f"{settled_text}against {1e6 * expected:.4f} us")
         lines.append(f"kstep_pct = {100 * (after / expected - 1):.3f}")
-        lines.append(f"error_pct = {100 * (times[k] / expected - 1):.3f}")
-    for k in K_CODES[:-1]:
-        lines.append(f"# k = {k} to {k + 1}")
-        lines.append(f"step_pct = {100 * (times[k] - times[k + 1]) / times[k]:.3f}")
+        if settled:
+            lines.append(f"error_pct = {100 * (times[k] / expected - 1):.3f}")
+    if settled:
+        for k in K_CODES[:-1]:
+            lines.append(f"# k = {k} to {k + 1}")
+            lines.append(f"step_pct = {100 * (times[k] - times[k + 1]) / times[k]:.3f}")
 
-    total = node_capacitance(run, windows["sides"])
-    lines.append(f"# sink on ton at k = {K_FULL}: {1e15 * (total - farads):.2f} fF")
-    lines.append(f"# ton at k = {K_FULL}: {1e12 * total:.4f} pF, the capacitor {1e12 * farads:.4f} pF "
-                 f"and the sink {1e15 * (total - farads):.2f} fF")
-    high = [held_current(run, window) for window in windows["holds"][::2]]
-    low = held_current(run, windows["holds"][1])
-    lines.append(f"# sink at k = {K_FULL}: {1e9 * low:.4f} nA at {HOLD_LOW:g} V against "
-                 f"{1e9 * np.mean(high):.4f} nA at {HOLD_HIGH:g} V, change {100 * (low / np.mean(high) - 1):+.3f} %")
+    if tail:
+        total = node_capacitance(run, windows["sides"])
+        lines.append(f"# sink on ton at k = {K_FULL}: {1e15 * (total - farads):.2f} fF")
+        lines.append(f"# ton at k = {K_FULL}: {1e12 * total:.4f} pF, the capacitor {1e12 * farads:.4f} pF "
+                     f"and the sink {1e15 * (total - farads):.2f} fF")
+        high = [held_current(run, window) for window in windows["holds"][::2]]
+        low = held_current(run, windows["holds"][1])
+        lines.append(f"# sink at k = {K_FULL}: {1e9 * low:.4f} nA at {HOLD_LOW:g} V against "
+                     f"{1e9 * np.mean(high):.4f} nA at {HOLD_HIGH:g} V, "
+                     f"change {100 * (low / np.mean(high) - 1):+.3f} %")
     bench.close()
     return lines
 
 
+def kstep_bench(corner, top=TOP, settle=SETTLE):
+    """The on-times right after each change of k alone, for the crossed corners."""
+    return ontime_bench(corner, top, settle, settled=False)
+
+
 if __name__ == "__main__":
-    sys.exit(bench_command(ontime_bench))
+    sys.exit(bench_command(kstep_bench if "--after-change" in sys.argv else ontime_bench,
+                           [argument for argument in sys.argv[1:] if argument != "--after-change"]))

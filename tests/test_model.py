@@ -3,11 +3,14 @@
 # Model equations, fit, Monte Carlo and bench parsers
 #------------------------------------------------------------------------------
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from nanobias import model, modelbench
+from nanobias import model, modelbench, tempco
+from nanobias.kit import ROOT
 from nanobias.meter import MeterError
 
 TEMPS = (0.0, 10.0, 27.0, 40.0, 55.0, 70.0)
@@ -166,7 +169,7 @@ def exact_dac():
 
 
 def no_mismatch(**sigmas):
-    values = dict(core=0.0, replica=0.0, output=0.0, sink_source=0.0, sink_reference=0.0, sink_unit=0.0)
+    values = dict(shared={}, replica=0.0, output=0.0, sink_source=0.0, sink_reference=0.0, sink_legs=(0.0,) * 4)
     return model.Mismatch(**(values | sigmas))
 
 
@@ -189,7 +192,8 @@ def test_yield_of_a_known_output_sigma(sigma, expected, tolerance):
 
 def test_ontime_yield_of_a_known_unit_sigma():
     # only k = 1 carries the whole unit sigma; 3 % is 2 sigma at 1.5 %
-    result = model.monte_carlo(exact_dac(), no_mismatch(sink_unit=0.015), 1.0, samples=2000, seed=4)
+    legs = tuple(0.015 / math.sqrt(units) for units in model.LEGS)
+    result = model.monte_carlo(exact_dac(), no_mismatch(sink_legs=legs), 1.0, samples=2000, seed=4)
     assert result.output_pct == 100.0
     assert result.ontime_pct / 100 == pytest.approx(0.9545, abs=0.03)
 
@@ -214,16 +218,68 @@ def test_worst_keeps_its_sign_in_either_order():
 
 def test_untrimmed_spread_of_a_known_sigma():
     dac = exact_dac()
-    result = model.monte_carlo(dac, no_mismatch(core=0.02, replica=0.01), 1.0, samples=2000, seed=6)
+    result = model.monte_carlo(dac, no_mismatch(shared={"core": 0.02}, replica=0.01), 1.0, samples=2000, seed=6)
     untrimmed = np.array([part.untrimmed for part in result.parts])
     assert np.std(untrimmed) == pytest.approx(math.hypot(0.02, 0.01), rel=0.06)
     assert np.mean(untrimmed) == pytest.approx(-0.165e-9 / 20e-9, abs=0.002)
 
+    # each shared group drawn on its own adds in quadrature
+    shared = {"M2": 0.02, "RC": 0.01, "MN1": 0.01}
+    result = model.monte_carlo(dac, no_mismatch(shared=shared, replica=0.01), 1.0, samples=2000, seed=6)
+    untrimmed = np.array([part.untrimmed for part in result.parts])
+    assert np.std(untrimmed) == pytest.approx(math.sqrt(0.02 ** 2 + 3 * 0.01 ** 2), rel=0.06)
+    assert no_mismatch(shared=shared).shared_sigma() == pytest.approx(math.sqrt(0.02 ** 2 + 2 * 0.01 ** 2))
+
 
 def test_part_outside_the_trim_window_fails():
-    result = model.monte_carlo(exact_dac(), no_mismatch(core=1.0), 1.0, samples=200, seed=5)
+    result = model.monte_carlo(exact_dac(), no_mismatch(shared={"core": 1.0}), 1.0, samples=200, seed=5)
     assert result.trimmed < 200
     assert result.output_pct < 100.0
+
+
+def unit_groups(sigma):
+    """DAC group errors for units of one sigma each, 45 fixed units and 2^b units in bit b."""
+    return dict(dac_fixed=sigma / math.sqrt(45), dac_bits=tuple(sigma / math.sqrt(1 << bit) for bit in range(5)))
+
+
+def test_moved_dac():
+    dac = exact_dac().moved(0.1, (0.1, 0.0, 0.0, 0.0, -0.1))
+    assert dac.current(0) == pytest.approx(1.1 * (20e-9 - 16 * 0.33e-9))
+    assert dac.current(17) == pytest.approx(1.1 * (20e-9 - 16 * 0.33e-9) + 1.1 * 0.33e-9 + 0.9 * 16 * 0.33e-9)
+    assert exact_dac().steps() == pytest.approx([0.33e-9 / 20e-9] * 31)
+
+
+def test_dac_steps_of_a_known_unit_sigma():
+    # A step from code c to c + 1 turns on bit t and off the t bits below it,
+    # so it spreads by the unit's sigma times sqrt(2^(t + 1) - 1) units.
+    sigma, unit = 0.03, 0.33e-9
+    result = model.monte_carlo(exact_dac(), no_mismatch(**unit_groups(sigma)), 1.0, samples=2000, seed=7)
+    mean, spread = result.step_spread()
+    for code in range(31):
+        trailing = (code ^ (code + 1)).bit_length() - 1
+        expected = sigma * unit * math.sqrt(2 ** (trailing + 1) - 1) / 20e-9
+        assert spread[code] == pytest.approx(expected, rel=0.1), code
+        assert mean[code] == pytest.approx(unit / 20e-9, rel=0.02), code
+    assert spread[15] == pytest.approx(0.0303 * 0.03 * math.sqrt(31) / 2, rel=0.1)
+    lines = modelbench.step_spread(result)
+    assert f"{100 * spread[15]:.3f} % from 15 to 16" in lines[0]
+    assert lines[1].startswith(f"# model DAC step sigma largest {100 * spread[15]:.3f} % from 15 to 16")
+
+
+def test_sink_legs_add_by_their_units():
+    # Only the leg of 4 units moves, so k = 4 carries its whole sigma, k = 5
+    # four fifths of it and k = 1 to 3 none.
+    sigma = 0.015
+    result = model.monte_carlo(exact_dac(), no_mismatch(sink_legs=(0.0, 0.0, sigma, 0.0)), 1.0, samples=2000,
+                               seed=8)
+    ontimes = np.array([part.ontimes for part in result.parts])
+    assert np.std(ontimes[:, 0:3], axis=0) == pytest.approx([0.0] * 3, abs=1e-12)
+    assert np.std(ontimes[:, 3]) == pytest.approx(sigma, rel=0.08)
+    assert np.std(ontimes[:, 4]) == pytest.approx(0.8 * sigma, rel=0.08)
+    assert np.std(ontimes[:, 14]) == pytest.approx(4 / 15 * sigma, rel=0.08)
+    assert list(model.leg_units(13)) == [1, 0, 4, 8]
+    with pytest.raises(ValueError):
+        no_mismatch(sink_legs=(0.01, 0.01, 0.01))
 
 
 #------------------------------------------------------------------------------
@@ -254,6 +310,7 @@ def test_mismatch_coefficients(tmp_path):
     coefficients = modelbench.mismatch_coefficients()
     assert coefficients["pfet_01v8"] == pytest.approx(5.856e-3)
     assert coefficients["nfet_01v8"] == pytest.approx(3.356e-3)
+    assert coefficients["res_xhigh_po"] == pytest.approx(4.64e-2)
     with pytest.raises(MeterError):
         modelbench.mismatch_coefficients(tmp_path / "nokit")
 
@@ -295,3 +352,235 @@ def test_parts_file(tmp_path):
     lines = (tmp_path / "parts.csv").read_text().splitlines()
     assert lines[1] == "1.0000,17,-0.4000,3.0000"
     assert lines[2] == "40.0000,rejected,,"
+
+
+def test_resistor_chains(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt nanobias_core vdd vss r2 va\n"
+        "X7 vss vss vss sky130_fd_pr__res_xhigh_po_0p35 l=250\n"
+        "X3 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=250\n"
+        "X1 r2 a vss sky130_fd_pr__res_xhigh_po_0p35 l=250 ; top\n"
+        "X5 vss b vss sky130_fd_pr__res_xhigh_po_0p35 l=250\n"
+        "X6 va vss vss sky130_fd_pr__res_xhigh_po_0p69 l=100 mult=2\n"
+        "X9 n1s vn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8\n"
+        ".ends nanobias_core\n"
+        ".subckt nanobias_mirror vdd vss\n"
+        "X1 r2 a vss sky130_fd_pr__res_xhigh_po_0p35 l=250\n"
+        ".ends nanobias_mirror\n")
+    chain = modelbench.resistor_chain(netlist, "r2")
+    assert [segment.instance for segment in chain] == ["x1", "x3", "x5"]
+    coefficients = {"res_xhigh_po": 4.64e-2}
+    assert chain[0].sigma(coefficients) == pytest.approx(4.96e-3, rel=1e-3)
+    single = modelbench.resistor_chain(netlist, "va")
+    assert single[0].sigma(coefficients) == pytest.approx(4.64e-2 / math.sqrt(0.69 * 100 * 2))
+
+    chains = {"RP": chain, "RC": single}
+    text = modelbench.moved_netlist(netlist, chains)
+    lines = text.splitlines()
+    assert lines[3] == "X1 r2 a vss sky130_fd_pr__res_xhigh_po_0p35_moved l=250 sigmas={sigmas_rp}"
+    assert lines[5] == "X6 va vss vss sky130_fd_pr__res_xhigh_po_0p69_moved l=100 mult=2 sigmas={sigmas_rc}"
+    assert lines[1] == "X7 vss vss vss sky130_fd_pr__res_xhigh_po_0p35 l=250"
+    assert lines[9] == "X1 r2 a vss sky130_fd_pr__res_xhigh_po_0p35 l=250"
+    assert len(lines) == len(netlist.read_text().splitlines())
+
+    # a branch, a chain that never reaches vss, and a segment that is gone
+    branched = tmp_path / "branched.spice"
+    branched.write_text(netlist.read_text().replace("X5 vss b", "X5 vss b vss sky130_fd_pr__res_xhigh_po_0p35 "
+                                                                 "l=250\nX8 b vss"))
+    with pytest.raises(MeterError):
+        modelbench.resistor_chain(branched, "r2")
+    open_chain = tmp_path / "open.spice"
+    open_chain.write_text(netlist.read_text().replace("X5 vss b", "X5 c b"))
+    with pytest.raises(MeterError):
+        modelbench.resistor_chain(open_chain, "r2")
+    gone = tmp_path / "gone.spice"
+    gone.write_text(netlist.read_text().replace("X3 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=250\n", ""))
+    with pytest.raises(MeterError):
+        modelbench.moved_netlist(gone, chains)
+
+
+def test_moved_resistor_follows_the_kit(tmp_path):
+    chain = [modelbench.Segment("x1", 0.35, 250.0)]
+    text = modelbench.moved_resistor({"RP": chain})
+    assert ".param sigmas_rp=0\n" in text
+    assert ("rbody = {rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po*mismatch_factor*"
+            "(MC_MM_SWITCH*AGAUSS(0,1.0,1)+sigmas)/sqrt(w*l*mult))}") in text
+    assert ".subckt sky130_fd_pr__res_xhigh_po_0p35_moved r0 r1 sub mult=1 l=1 sigmas=0\n" in text
+    assert "sky130_fd_pr__res_xhigh_po_tc_moved l=l w=0.35 mult=mult sigmas=sigmas\n" in text
+    assert "(TEMPER-25)" in text
+
+    # a kit whose body draws its mismatch in another form
+    kit = Path(os.environ["PDK_ROOT"])
+    for relative in (tempco.MODELS, tempco.CELLS):
+        copy = tmp_path / relative
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text((kit / relative).read_text().replace("MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult)",
+                                                             "MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l)"))
+    with pytest.raises(MeterError):
+        modelbench.moved_resistor({"RP": chain}, tmp_path)
+
+
+#------------------------------------------------------------------------------
+# Mismatch runs on a stand-in circuit
+#------------------------------------------------------------------------------
+# Each moved member of a group moves the group's current by the effect of its
+# kind over the group's size, so the whole group moves by the effect and the
+# bench must report the effect over the square root of the size.
+EFFECTS = {"core": 0.02, "mirror": 0.01, "resistor": 0.005, "stack": 0.008, "sink_source": 0.006,
+           "sink_reference": 0.004, "leg": 0.003, "units": 0.025, "cascodes": 0.002}
+UNIT = 20e-9 / 61
+
+
+class StandInRun:
+    def __init__(self, values):
+        self.values = values
+        self.log = "stand-in"
+
+    def mean(self, name):
+        if name not in self.values:
+            raise MeterError(f"no vector {name}")
+        return self.values[name]
+
+
+class StandInSession:
+    def __init__(self):
+        self.parameters = {}
+
+    def command(self, text):
+        name, value = text.removeprefix("alterparam ").split("=")
+        self.parameters[name] = float(value)
+
+
+class StandInPowered:
+    def __init__(self, bench, code, k, moved):
+        self.bench, self.code, self.k, self.moved = bench, code, k, moved
+
+    def advance(self, duration):
+        values = self.bench.values(self.code, self.k, self.moved)
+        if self.moved and self.bench.garbled:
+            values[self.bench.garbled] = float("nan")
+        if self.moved and self.bench.missing:
+            del values[self.bench.missing]
+        return StandInRun(values)
+
+
+class StandInBench:
+    def __init__(self, netlist, chains, garbled=None, missing=None, stacks=None):
+        self.stacks = stacks or {}
+        self.session = StandInSession()
+        self.chains = chains
+        self.garbled = garbled
+        self.missing = missing
+        self.groups = {}
+        for name, (gate, channel) in modelbench.CORE_GROUPS.items():
+            self.add(modelbench.core_group(netlist, gate, channel), ("core", name))
+        for name, names in modelbench.MIRROR_GROUPS.items():
+            self.add(modelbench.named_group(netlist, names), ("mirror", name))
+        for output, names in modelbench.OUTPUT_STACKS.items():
+            self.add(modelbench.named_group(netlist, names), ("stack", output))
+        for name, names in modelbench.SINK_GROUPS.items():
+            self.add(modelbench.named_group(netlist, names), (name, name))
+        for units, names in modelbench.SINK_LEGS.items():
+            self.add(modelbench.named_group(netlist, names), ("leg", units))
+        for kind, groups in (("units", modelbench.DAC_UNITS), ("cascodes", modelbench.DAC_CASCODES)):
+            for group, (gate, channel) in groups.items():
+                self.add(modelbench.core_group(netlist, gate, channel), (kind, group))
+        self.sizes = {}
+        for key in self.groups.values():
+            self.sizes[key] = self.sizes.get(key, 0) + 1
+
+    def add(self, devices, key):
+        for device in devices:
+            self.groups[device.vector()] = key
+
+    def settle_up(self, code, *, temp, vdd, rep_en, k, alters=()):
+        return StandInPowered(self, code, k, [alter.split(" = ")[0] for alter in alters])
+
+    def errors(self, moved):
+        errors = {}
+        for vector in moved:
+            key = self.groups[vector]
+            effect = self.stacks.get(key[1], EFFECTS["stack"]) if key[0] == "stack" else EFFECTS[key[0]]
+            errors[key] = errors.get(key, 0.0) + effect / self.sizes[key]
+        for name in self.chains:
+            errors[("resistor", name)] = EFFECTS["resistor"] * self.session.parameters.get(
+                modelbench.chain_parameter(name), 0.0)
+        return errors
+
+    def values(self, code, k, moved):
+        errors = self.errors(moved)
+        group = lambda kind, name: errors.get((kind, name), 0.0)
+        dac = lambda group_name: 1 + group("units", group_name) + group("cascodes", group_name)
+        current = UNIT * (45 * dac("fixed") + sum((1 << bit) * dac(bit) for bit in range(5) if code >> bit & 1))
+        shared = np.prod([1 + error for (kind, _), error in errors.items() if kind in ("core", "mirror", "resistor")])
+        values = {output: current * shared * (1 + group("stack", output)) for output in modelbench.OUTPUT_STACKS}
+        legs = sum(units * (1 + group("leg", units)) for units in model.LEGS if k & units)
+        values[modelbench.SINK] = (-current / 2 * shared * (1 + group("sink_source", "sink_source"))
+                                   / (1 + group("sink_reference", "sink_reference")) * legs)
+        return values
+
+
+@pytest.fixture
+def schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "ip" / f"{cell}.spice").read_text()
+                               for cell in ("nanobias_core", "nanobias_mirror", "nanobias_ontime")))
+    chains = {name: modelbench.resistor_chain(netlist, net) for name, net in modelbench.RESISTOR_CHAINS.items()}
+    return netlist, chains
+
+
+def test_mismatch_runs_of_known_groups(schematic):
+    netlist, chains = schematic
+    bench = StandInBench(netlist, chains)
+    nominal = bench.values(model.MID_CODE, modelbench.SINK_K, [])
+    codes = {code: bench.values(code, modelbench.SINK_K, [])["rep"] for code in modelbench.DAC_CODES}
+    sigmas, lines = modelbench.mismatch(bench, netlist, 1.7, nominal, codes, chains)
+
+    assert sigmas.shared["M2"] == pytest.approx(0.02 / math.sqrt(8), rel=1e-9)
+    assert sigmas.shared["MSD"] == pytest.approx(0.02 / math.sqrt(28), rel=1e-9)
+    assert sigmas.shared["MN2"] == pytest.approx(0.01 / math.sqrt(2), rel=1e-9)
+    assert sigmas.shared["MP"] == pytest.approx(0.01 / math.sqrt(7), rel=1e-9)
+    assert sigmas.shared["RP"] == pytest.approx(0.005 / math.sqrt(5), rel=1e-9)
+    assert sigmas.shared["RC"] == pytest.approx(0.005 / math.sqrt(26), rel=1e-9)
+    assert bench.session.parameters == {"sigmas_rp": 0.0, "sigmas_rc": 0.0}
+    assert sigmas.replica == pytest.approx(0.008 / math.sqrt(7), rel=1e-9)
+    assert sigmas.output == pytest.approx(0.008 / math.sqrt(7), rel=1e-9)
+    assert sigmas.sink_source == pytest.approx(0.006 / math.sqrt(14), rel=1e-9)
+    assert sigmas.sink_reference == pytest.approx((1 - 1 / 1.004) / math.sqrt(8), rel=1e-9)
+    assert sigmas.sink_legs == pytest.approx([0.003 / math.sqrt(size) for size in (8, 16, 8, 9)], rel=1e-9)
+    dac = math.hypot(0.025, 0.002)
+    assert sigmas.dac_fixed == pytest.approx(dac / math.sqrt(45), rel=1e-9)
+    assert sigmas.dac_bits == pytest.approx([dac / math.sqrt(1 << bit) for bit in range(5)], rel=1e-9)
+    assert "# mismatch DAC bit 3: 8 units 0.884 % (2.500 % a unit), 8 cascodes 0.071 % of its current" in lines
+
+
+@pytest.mark.parametrize("worst", ["out0", "out3"])
+def test_mismatch_keeps_the_worst_output_stack(schematic, worst):
+    netlist, chains = schematic
+    bench = StandInBench(netlist, chains, stacks={worst: 0.012, "rep": 0.004})
+    nominal = bench.values(model.MID_CODE, modelbench.SINK_K, [])
+    codes = {code: bench.values(code, modelbench.SINK_K, [])["rep"] for code in modelbench.DAC_CODES}
+    sigmas, _ = modelbench.mismatch(bench, netlist, 1.7, nominal, codes, chains)
+    assert sigmas.output == pytest.approx(0.012 / math.sqrt(7), rel=1e-9)
+    assert sigmas.replica == pytest.approx(0.004 / math.sqrt(7), rel=1e-9)
+
+
+@pytest.mark.parametrize("garbled", ["rep", modelbench.SINK, "out2"])
+def test_mismatch_fails_on_a_garbled_reading(schematic, garbled):
+    netlist, chains = schematic
+    bench = StandInBench(netlist, chains, garbled)
+    nominal = bench.values(model.MID_CODE, modelbench.SINK_K, [])
+    codes = {code: bench.values(code, modelbench.SINK_K, [])["rep"] for code in modelbench.DAC_CODES}
+    with pytest.raises(MeterError):
+        modelbench.mismatch(bench, netlist, 1.7, nominal, codes, chains)
+
+
+@pytest.mark.parametrize("missing", ["rep", modelbench.SINK, "out3"])
+def test_mismatch_fails_on_a_missing_reading(schematic, missing):
+    netlist, chains = schematic
+    bench = StandInBench(netlist, chains, missing=missing)
+    nominal = bench.values(model.MID_CODE, modelbench.SINK_K, [])
+    codes = {code: bench.values(code, modelbench.SINK_K, [])["rep"] for code in modelbench.DAC_CODES}
+    with pytest.raises(MeterError):
+        modelbench.mismatch(bench, netlist, 1.7, nominal, codes, chains)

@@ -21,7 +21,7 @@ from nanobias.kit import header
 from nanobias.meter import (CODE_SETTLE, OPERATING_SETTLE, Bench, Corner, MeterError, ReplicaMeter, Run,
                             StreamMeter, TableMeter, check_on, check_reading, parse_reading)
 from nanobias.ontime import (K_ORDER, capacitor, capacitor_program, held_current, node_capacitance,
-                             ontime_bench, program, tail_program)
+                             kstep_bench, ontime_bench, program, tail_program)
 from nanobias.trim import TARGET, TrimRejected, read_outputs, trim, trim_bench
 
 CASES = ROOT / "tests" / "cases"
@@ -353,6 +353,21 @@ def test_ontime_bench_on_standin_at_cold_corner(tmp_path):
     assert steps == pytest.approx([100 / (k + 1) for k in range(1, 15)], abs=0.03)
 
 
+def test_kstep_bench_on_standin_times_the_ramps_after_each_change(tmp_path):
+    lines = kstep_bench(corner(tmp_path), STANDIN)
+    sink = standin_current(12) / TARGET
+    assert figures(lines, "kstep_pct") == pytest.approx([100 * (1 / sink - 1)] * 15, abs=0.03)
+    assert not any("sink on ton" in line for line in lines)
+
+
+def test_ontime_bench_on_a_sample_leaves_out_the_sink_at_k_15(tmp_path):
+    sample = corner(tmp_path)
+    sample.seed = "3"
+    lines = ontime_bench(sample, STANDIN)
+    assert len([line for line in lines if line.startswith("error_pct")]) == 15
+    assert not any(line.startswith(("# sink on ton", "# sink at k = 15")) for line in lines)
+
+
 def test_mismatch_sample_holds_across_runs(tmp_path):
     values = []
     for seed in (None, 3, 4):
@@ -572,6 +587,20 @@ def test_program_sets_each_k_before_its_release_and_holds_between_ramps():
         assert before == previous[k]
     assert stepped[15] == pytest.approx(start + 2e-6 + 1e-9)
     assert stop > max(steady.values()) + 1.5 * farads * 0.5 / (8 * 10e-9)
+
+
+def test_after_change_program_waits_before_each_change_instead():
+    farads, start = 2e-12, 1e-3
+    programs, stepped, steady, stop = program(farads, start, settled=False)
+    assert steady == {} and sorted(stepped) == list(range(1, 16))
+    window = lambda k: 1.5 * farads * 0.5 / (k * 10e-9)
+    for previous, k in zip(K_ORDER[1:], K_ORDER[2:]):
+        assert stepped[k] == pytest.approx(stepped[previous] + window(previous) + 400e-6 + 2e-6 + 2e-9, abs=5e-9)
+        code = sum(round(level(programs[f"vset_k{bit}"], stepped[k])) << bit for bit in range(4))
+        assert code == k
+        assert released(programs, stepped[k] + window(k) / 2) == pytest.approx(0)
+        assert released(programs, stepped[k] - 2e-6) == pytest.approx(1)
+    assert stop == pytest.approx(stepped[K_ORDER[-1]] + window(K_ORDER[-1]) + 400e-6, abs=5e-9)
 
 
 #------------------------------------------------------------------------------

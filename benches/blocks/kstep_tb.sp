@@ -1,408 +1,316 @@
-* kstep_tb.sp
+* kstep_tb.sp - vnr step and on-times right after each change of k, both sinks
 *------------------------------------------------------------------------------
 * kstep_tb.sp
-* On-times right after each change of k, ideal itrim
+* Change of k with the replica and the generated rest level
 *------------------------------------------------------------------------------
+* Written by kstep_tb.py from program() of nanobias/ontime.py, so that the
+* order of k, the 2 us from each change to its release, the 400 us waits and
+* the ramp windows are those of the ontime bench. Each sink has its own
+* mirror, fed 10 nA on itrim. Run it with
+* python3 -m nanobias.kit benches/blocks/kstep_tb.sp --process tt
+* and the corner's process, temperature and supply.
+
+.include $ROOT/benches/blocks/ontime_restgen.spice
+.option method=gear
 
 *------------------------------------------------------------------------------
-* Supply and reference
+* Supplies, references and mirrors
 *------------------------------------------------------------------------------
 Vdd      vdd     0       {vdd}
 Vss      vss     0       0
-Iref     vdd     itrim   10n
 Ven      rep_en  0       {vdd}
-
-X1 vdd vss itrim rep_en out0 out1 out2 out3 rep vnr vnrc nanobias_mirror
+Iref     vdd     itrim   10n
+Iref_old vdd     itrim_old 10n
+X1       vdd vss itrim rep_en out0 out1 out2 out3 rep vnr vnrc nanobias_mirror
+X3       vdd vss itrim_old rep_en oo0 oo1 oo2 oo3 orep vnr_old vnrc_old nanobias_mirror
 Vo0      out0    0       0.6
 Vo1      out1    0       0.6
 Vo2      out2    0       0.6
 Vo3      out3    0       0.6
 Vor      rep     0       0.6
+Voo0     oo0     0       0.6
+Voo1     oo1     0       0.6
+Voo2     oo2     0       0.6
+Voo3     oo3     0       0.6
+Voor     orep    0       0.6
 
 *------------------------------------------------------------------------------
-* k program
+* Sinks on their on-time capacitors, held at 0.8 V between ramps
 *------------------------------------------------------------------------------
-* The order, the 2 us from each change of k to its release, the 1.5 times
-* ramp limit and the 2 us recharge are those of the ontime bench, for a
-* 2 pF capacitor. The pins see its fixture's 1k and 1 pF.
-Vset_k0  set_k0  0  PWL(
-+ 0 1 2e-05 1 2.0002e-05 1 3.4002e-05 1 3.4004e-05 1 0.000188004 1 0.000188006 0 0.000202720286
-+ 0 0.000202722286 0 0.000281722286 0 0.000281724286 1 0.000297262747 1 0.000297264747 1 0.000351264747
-+ 1 0.000351266747 0 0.000367766747 0 0.000367768747 0 0.000409268747 0 0.000409270747 1 0.000426907111
-+ 1 0.000426909111 1 0.000460909111 1 0.000460911111 0 0.000479911111 0 0.000479913111 0 0.000508913111
-+ 0 0.000508915111 1 0.000529581778 1 0.000529583778 1 0.000555012349 1 0.000555014349 0)
-Vset_k1  set_k1  0  PWL(
-+ 0 0 2e-05 0 2.0002e-05 1 3.4002e-05 1 3.4004e-05 0 0.000188004 0 0.000188006 1 0.000202720286
-+ 1 0.000202722286 1 0.000281722286 1 0.000281724286 0 0.000297262747 0 0.000297264747 1 0.000351264747
-+ 1 0.000351266747 0 0.000367766747 0 0.000367768747 0 0.000409268747 0 0.000409270747 1 0.000426907111
-+ 1 0.000426909111 0 0.000460909111 0 0.000460911111 1 0.000479911111 1 0.000479913111 1 0.000508913111
-+ 1 0.000508915111 0 0.000529581778 0 0.000529583778 1 0.000555012349 1 0.000555014349 0)
-Vset_k2  set_k2  0  PWL(
-+ 0 0 2e-05 0 2.0002e-05 1 3.4002e-05 1 3.4004e-05 0 0.000188004 0 0.000188006 1 0.000202720286
-+ 1 0.000202722286 0 0.000281722286 0 0.000281724286 1 0.000297262747 1 0.000297264747 0 0.000351264747
-+ 0 0.000351266747 1 0.000367766747 1 0.000367768747 1 0.000409268747 1 0.000409270747 0 0.000426907111
-+ 0 0.000426909111 1 0.000460909111 1 0.000460911111 0 0.000479911111 0 0.000479913111 1 0.000508913111
-+ 1 0.000508915111 0 0.000529581778 0 0.000529583778 1 0.000555012349 1 0.000555014349 0)
-Vset_k3  set_k3  0  PWL(
-+ 0 0 2e-05 0 2.0002e-05 1 3.4002e-05 1 3.4004e-05 0 0.000188004 0 0.000188006 1 0.000202720286
-+ 1 0.000202722286 0 0.000281722286 0 0.000281724286 1 0.000297262747 1 0.000297264747 0 0.000351264747
-+ 0 0.000351266747 1 0.000367766747 1 0.000367768747 0 0.000409268747 0 0.000409270747 1 0.000426907111
-+ 1 0.000426909111 0 0.000460909111 0 0.000460911111 1 0.000479911111 1 0.000479913111 0 0.000508913111
-+ 0 0.000508915111 1 0.000529581778 1 0.000529583778 0 0.000555012349 0 0.000555014349 1)
-Vpre_on  pre_on  0  PWL(
-+ 0 1 2.2e-05 1 2.2002e-05 0 3.2e-05 0 3.2002e-05 1 3.6002e-05 1 3.6004e-05 0 0.000186002 0
-+ 0.000186004 1 0.000190004 1 0.000190006 0 0.000200718286 0 0.000200720286 1 0.000204720286
-+ 1 0.000204722286 0 0.000279720286 0 0.000279722286 1 0.000283722286 1 0.000283724286 0 0.000295260747
-+ 0 0.000295262747 1 0.000299262747 1 0.000299264747 0 0.000349262747 0 0.000349264747 1 0.000353264747
-+ 1 0.000353266747 0 0.000365764747 0 0.000365766747 1 0.000369766747 1 0.000369768747 0 0.000407266747
-+ 0 0.000407268747 1 0.000411268747 1 0.000411270747 0 0.000424905111 0 0.000424907111 1 0.000428907111
-+ 1 0.000428909111 0 0.000458907111 0 0.000458909111 1 0.000462909111 1 0.000462911111 0 0.000477909111
-+ 0 0.000477911111 1 0.000481911111 1 0.000481913111 0 0.000506911111 0 0.000506913111 1 0.000510913111
-+ 1 0.000510915111 0 0.000527579778 0 0.000527581778 1 0.000531581778 1 0.000531583778 0 0.000553010349
-+ 0 0.000553012349 1 0.000557012349 1 0.000557014349 0 0.000575762349 0 0.000575764349 1)
-
-Bk0      k0_in   0       V={v(set_k0)*vdd}
-Bk1      k1_in   0       V={v(set_k1)*vdd}
-Bk2      k2_in   0       V={v(set_k2)*vdd}
-Bk3      k3_in   0       V={v(set_k3)*vdd}
-Rk0      k0_in   k0      1k
-Rk1      k1_in   k1      1k
-Rk2      k2_in   k2      1k
-Rk3      k3_in   k3      1k
-Ck0      k0      0       1p
-Ck1      k1      0       1p
-Ck2      k2      0       1p
-Ck3      k3      0       1p
-
-*------------------------------------------------------------------------------
-* Sink on the on-time capacitor, held at 0.8 V between ramps
-*------------------------------------------------------------------------------
-X2 vdd vss vnr vnrc k0 k1 k2 k3 ton nanobias_ontime
+X2       vdd vss vnr vnrc k0 k1 k2 k3 ton nanobias_ontime
+X4       vdd vss vnr_old vnrc_old k0 k1 k2 k3 ton_old nanobias_ontime_restgen
 XCt      ton     vss     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCt_old  ton_old vss     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 Vpre     pre     0       0.8
 Spre     pre     ton     pre_on  0  precharge
+Spre_old pre     ton_old pre_on  0  precharge
 .model precharge sw vt=0.5 vh=0 ron=1 roff=1e15
 
-XCm      cm      vss     sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-Vcm      cm      0       DC 0.55 AC 1
+*------------------------------------------------------------------------------
+* k pins and release, through the fixture's 1 kOhm and 1 pF
+*------------------------------------------------------------------------------
+
+Vset_k0  set_k0  0  PWL( 0 1 2e-05 1 2.0002e-05 1 0.000444004 1 0.000444006 1 0.001148008 1 0.00114801 0
++ 0.001573440571 0 0.001573442571 0 0.002127444571 0 0.002127446571 1 0.002554525495 1
++ 0.002554527495 1 0.003058529495 1 0.003058531495 0 0.003487533495 0 0.003487535495 0
++ 0.003966537495 0 0.003966539495 1 0.004397814222 1 0.004397816222 1 0.004861818222 1
++ 0.004861820222 0 0.005295822222 0 0.005295824222 0 0.005749826222 0 0.005749828222 1
++ 0.006187163555 1 0.006187165555 1 0.006634024698 1 0.006634026698 0 )
+Vset_k1  set_k1  0  PWL( 0 0 2e-05 0 2.0002e-05 1 0.000444004 1 0.000444006 0 0.001148008 0 0.00114801 1
++ 0.001573440571 1 0.001573442571 1 0.002127444571 1 0.002127446571 0 0.002554525495 0
++ 0.002554527495 1 0.003058529495 1 0.003058531495 0 0.003487533495 0 0.003487535495 0
++ 0.003966537495 0 0.003966539495 1 0.004397814222 1 0.004397816222 0 0.004861818222 0
++ 0.004861820222 1 0.005295822222 1 0.005295824222 1 0.005749826222 1 0.005749828222 0
++ 0.006187163555 0 0.006187165555 1 0.006634024698 1 0.006634026698 0 )
+Vset_k2  set_k2  0  PWL( 0 0 2e-05 0 2.0002e-05 1 0.000444004 1 0.000444006 0 0.001148008 0 0.00114801 1
++ 0.001573440571 1 0.001573442571 0 0.002127444571 0 0.002127446571 1 0.002554525495 1
++ 0.002554527495 0 0.003058529495 0 0.003058531495 1 0.003487533495 1 0.003487535495 1
++ 0.003966537495 1 0.003966539495 0 0.004397814222 0 0.004397816222 1 0.004861818222 1
++ 0.004861820222 0 0.005295822222 0 0.005295824222 1 0.005749826222 1 0.005749828222 0
++ 0.006187163555 0 0.006187165555 1 0.006634024698 1 0.006634026698 0 )
+Vset_k3  set_k3  0  PWL( 0 0 2e-05 0 2.0002e-05 1 0.000444004 1 0.000444006 0 0.001148008 0 0.00114801 1
++ 0.001573440571 1 0.001573442571 0 0.002127444571 0 0.002127446571 1 0.002554525495 1
++ 0.002554527495 0 0.003058529495 0 0.003058531495 1 0.003487533495 1 0.003487535495 0
++ 0.003966537495 0 0.003966539495 1 0.004397814222 1 0.004397816222 0 0.004861818222 0
++ 0.004861820222 1 0.005295822222 1 0.005295824222 0 0.005749826222 0 0.005749828222 1
++ 0.006187163555 1 0.006187165555 0 0.006634024698 0 0.006634026698 1 )
+Bk0      k0_in   0  V={v(set_k0)*vdd}
+Rk0      k0_in   k0  1k
+Ck0      k0      0  1p
+Bk1      k1_in   0  V={v(set_k1)*vdd}
+Rk1      k1_in   k1  1k
+Ck1      k1      0  1p
+Bk2      k2_in   0  V={v(set_k2)*vdd}
+Rk2      k2_in   k2  1k
+Ck2      k2      0  1p
+Bk3      k3_in   0  V={v(set_k3)*vdd}
+Rk3      k3_in   k3  1k
+Ck3      k3      0  1p
+Vpre_on  pre_on  pre_on1  PWL( 0 1 2.2e-05 1 2.2002e-05 0 3.2e-05 0 3.2002e-05 1 0.000432002 1 0.000432004 0
++ 0.000442002 0 0.000442004 1 0.000446004 1 0.000446006 0 0.000596004 0 0.000596006 1
++ 0.000996006 1 0.000996008 0 0.001146006 0 0.001146008 1 0.001150008 1 0.00115001 0
++ 0.001160722286 0 0.001160724286 1 0.001560724286 1 0.001560726286 0 0.001571438571 0
++ 0.001571440571 1 0.001575440571 1 0.001575442571 0 0.001650440571 0 0.001650442571 1
++ 0.002050442571 1 0.002050444571 0 0.002125442571 0 0.002125444571 1 )
+Vpre_on1  pre_on1  pre_on2  PWL( 0 0 0.002129444571 0 0.002129446571 -1 0.002140983033 -1 0.002140985033 0 0.002540985033 0
++ 0.002540987033 -1 0.002552523495 -1 0.002552525495 0 0.002556525495 0 0.002556527495 -1
++ 0.002606525495 -1 0.002606527495 0 0.003006527495 0 0.003006529495 -1 0.003056527495 -1
++ 0.003056529495 0 0.003060529495 0 0.003060531495 -1 0.003073029495 -1 0.003073031495 0
++ 0.003473031495 0 0.003473033495 -1 0.003485531495 -1 0.003485533495 0 0.003489533495 0
++ 0.003489535495 -1 0.003527033495 -1 0.003527035495 0 )
+Vpre_on2  pre_on2  pre_on3  PWL( 0 0 0.003927035495 0 0.003927037495 -1 0.003964535495 -1 0.003964537495 0 0.003968537495 0
++ 0.003968539495 -1 0.003982173858 -1 0.003982175858 0 0.004382175858 0 0.004382177858 -1
++ 0.004395812222 -1 0.004395814222 0 0.004399814222 0 0.004399816222 -1 0.004429814222 -1
++ 0.004429816222 0 0.004829816222 0 0.004829818222 -1 0.004859816222 -1 0.004859818222 0
++ 0.004863818222 0 0.004863820222 -1 0.004878818222 -1 0.004878820222 0 0.005278820222 0
++ 0.005278822222 -1 0.005293820222 -1 0.005293822222 0 0.005297822222 0 0.005297824222 -1
++ 0.005322822222 -1 0.005322824222 0 )
+Vpre_on3  pre_on3  0  PWL( 0 0 0.005722824222 0 0.005722826222 -1 0.005747824222 -1 0.005747826222 0 0.005751826222 0
++ 0.005751828222 -1 0.005768492888 -1 0.005768494888 0 0.006168494888 0 0.006168496888 -1
++ 0.006185161555 -1 0.006185163555 0 0.006189163555 0 0.006189165555 -1 0.006210592127 -1
++ 0.006210594127 0 0.006610594127 0 0.006610596127 -1 0.006632022698 -1 0.006632024698 0
++ 0.006636024698 0 0.006636026698 -1 0.006654774698 -1 0.006654776698 0 0.007054776698 0
++ 0.007054778698 -1 0.007073526698 -1 0.007073528698 0 )
 
 .control
 set num_threads=1
-option numdgt=7
+tran 1u 0.007080528698 0 1u
 
-* capacitor alone, and the k = 1 sink at 0.8 V from the operating point
-* Each on-time is read against the capacitor and k times this unit, so the
-* leg ratios and the sink's output impedance add a few tenths of a percent
-* that do not depend on the change of k.
-ac lin 1 10k 10k
-let capvalue = abs(imag(i(vcm))) / (2 * pi * 10k)
-set capval = "$&capvalue"
-op
-let unit = -i(vpre)
-set unitval = "$&unit"
-echo "capacitor $capval F, unit $unitval A"
-
-* vnr and vrest steps from 0.1 us before each change to its release
-tran 1u 0.000577764349 0 1u
-let tc0 = -1
-meas tran tc0 when v(ton)=0.3 fall=1 td=2.2e-05
-meas tran vnrb0 find v(vnr) at=1.99e-05
-meas tran vnra0 find v(vnr) at=2.2e-05
-meas tran vnrmin0 min v(vnr) from=2e-05 to=2.2e-05
-meas tran vnrmax0 max v(vnr) from=2e-05 to=2.2e-05
-meas tran vrb0 find v(x2.vrest) at=1.99e-05
-meas tran vrmin0 min v(x2.vrest) from=2e-05 to=2.2e-05
-meas tran vra0 find v(x2.vrest) at=2.2e-05
-let dvnr0 = (vnra0 - vnrb0) * 1000
-let dvnrpk0 = (vnrmin0 - vnrb0) * 1000
-let dvnrpp0 = (vnrmax0 - vnrb0) * 1000
-let dvr0 = (vrmin0 - vrb0) * 1000
-let dvra0 = (vra0 - vrb0) * 1000
-if tc0 < 0
-  echo "ERROR no crossing after k 1 to 15"
-else
-  let err0 = ((tc0 - 2.2e-05) * 15 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 1 to 15: error_pct $&err0  vnr at release $&dvnr0 mV, low $&dvnrpk0 mV, high $&dvnrpp0 mV  vrest low $&dvr0 mV, at release $&dvra0 mV"
-end
-let tc1 = -1
-meas tran tc1 when v(ton)=0.3 fall=1 td=3.6002e-05
-meas tran vnrb1 find v(vnr) at=3.3902e-05
-meas tran vnra1 find v(vnr) at=3.6002e-05
-meas tran vnrmin1 min v(vnr) from=3.4002e-05 to=3.6002e-05
-meas tran vnrmax1 max v(vnr) from=3.4002e-05 to=3.6002e-05
-meas tran vrb1 find v(x2.vrest) at=3.3902e-05
-meas tran vrmin1 min v(x2.vrest) from=3.4002e-05 to=3.6002e-05
-meas tran vra1 find v(x2.vrest) at=3.6002e-05
-let dvnr1 = (vnra1 - vnrb1) * 1000
-let dvnrpk1 = (vnrmin1 - vnrb1) * 1000
-let dvnrpp1 = (vnrmax1 - vnrb1) * 1000
-let dvr1 = (vrmin1 - vrb1) * 1000
-let dvra1 = (vra1 - vrb1) * 1000
-if tc1 < 0
-  echo "ERROR no crossing after k 15 to 1"
-else
-  let err1 = ((tc1 - 3.6002e-05) * 1 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 15 to 1: error_pct $&err1  vnr at release $&dvnr1 mV, low $&dvnrpk1 mV, high $&dvnrpp1 mV  vrest low $&dvr1 mV, at release $&dvra1 mV"
-end
-let tc2 = -1
-meas tran tc2 when v(ton)=0.3 fall=1 td=0.000190004
-meas tran vnrb2 find v(vnr) at=0.000187904
-meas tran vnra2 find v(vnr) at=0.000190004
-meas tran vnrmin2 min v(vnr) from=0.000188004 to=0.000190004
-meas tran vnrmax2 max v(vnr) from=0.000188004 to=0.000190004
-meas tran vrb2 find v(x2.vrest) at=0.000187904
-meas tran vrmin2 min v(x2.vrest) from=0.000188004 to=0.000190004
-meas tran vra2 find v(x2.vrest) at=0.000190004
-let dvnr2 = (vnra2 - vnrb2) * 1000
-let dvnrpk2 = (vnrmin2 - vnrb2) * 1000
-let dvnrpp2 = (vnrmax2 - vnrb2) * 1000
-let dvr2 = (vrmin2 - vrb2) * 1000
-let dvra2 = (vra2 - vrb2) * 1000
-if tc2 < 0
-  echo "ERROR no crossing after k 1 to 14"
-else
-  let err2 = ((tc2 - 0.000190004) * 14 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 1 to 14: error_pct $&err2  vnr at release $&dvnr2 mV, low $&dvnrpk2 mV, high $&dvnrpp2 mV  vrest low $&dvr2 mV, at release $&dvra2 mV"
-end
-let tc3 = -1
-meas tran tc3 when v(ton)=0.3 fall=1 td=0.000204720286
-meas tran vnrb3 find v(vnr) at=0.000202620286
-meas tran vnra3 find v(vnr) at=0.000204720286
-meas tran vnrmin3 min v(vnr) from=0.000202720286 to=0.000204720286
-meas tran vnrmax3 max v(vnr) from=0.000202720286 to=0.000204720286
-meas tran vrb3 find v(x2.vrest) at=0.000202620286
-meas tran vrmin3 min v(x2.vrest) from=0.000202720286 to=0.000204720286
-meas tran vra3 find v(x2.vrest) at=0.000204720286
-let dvnr3 = (vnra3 - vnrb3) * 1000
-let dvnrpk3 = (vnrmin3 - vnrb3) * 1000
-let dvnrpp3 = (vnrmax3 - vnrb3) * 1000
-let dvr3 = (vrmin3 - vrb3) * 1000
-let dvra3 = (vra3 - vrb3) * 1000
-if tc3 < 0
-  echo "ERROR no crossing after k 14 to 2"
-else
-  let err3 = ((tc3 - 0.000204720286) * 2 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 14 to 2: error_pct $&err3  vnr at release $&dvnr3 mV, low $&dvnrpk3 mV, high $&dvnrpp3 mV  vrest low $&dvr3 mV, at release $&dvra3 mV"
-end
-let tc4 = -1
-meas tran tc4 when v(ton)=0.3 fall=1 td=0.000283722286
-meas tran vnrb4 find v(vnr) at=0.000281622286
-meas tran vnra4 find v(vnr) at=0.000283722286
-meas tran vnrmin4 min v(vnr) from=0.000281722286 to=0.000283722286
-meas tran vnrmax4 max v(vnr) from=0.000281722286 to=0.000283722286
-meas tran vrb4 find v(x2.vrest) at=0.000281622286
-meas tran vrmin4 min v(x2.vrest) from=0.000281722286 to=0.000283722286
-meas tran vra4 find v(x2.vrest) at=0.000283722286
-let dvnr4 = (vnra4 - vnrb4) * 1000
-let dvnrpk4 = (vnrmin4 - vnrb4) * 1000
-let dvnrpp4 = (vnrmax4 - vnrb4) * 1000
-let dvr4 = (vrmin4 - vrb4) * 1000
-let dvra4 = (vra4 - vrb4) * 1000
-if tc4 < 0
-  echo "ERROR no crossing after k 2 to 13"
-else
-  let err4 = ((tc4 - 0.000283722286) * 13 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 2 to 13: error_pct $&err4  vnr at release $&dvnr4 mV, low $&dvnrpk4 mV, high $&dvnrpp4 mV  vrest low $&dvr4 mV, at release $&dvra4 mV"
-end
-let tc5 = -1
-meas tran tc5 when v(ton)=0.3 fall=1 td=0.000299262747
-meas tran vnrb5 find v(vnr) at=0.000297162747
-meas tran vnra5 find v(vnr) at=0.000299262747
-meas tran vnrmin5 min v(vnr) from=0.000297262747 to=0.000299262747
-meas tran vnrmax5 max v(vnr) from=0.000297262747 to=0.000299262747
-meas tran vrb5 find v(x2.vrest) at=0.000297162747
-meas tran vrmin5 min v(x2.vrest) from=0.000297262747 to=0.000299262747
-meas tran vra5 find v(x2.vrest) at=0.000299262747
-let dvnr5 = (vnra5 - vnrb5) * 1000
-let dvnrpk5 = (vnrmin5 - vnrb5) * 1000
-let dvnrpp5 = (vnrmax5 - vnrb5) * 1000
-let dvr5 = (vrmin5 - vrb5) * 1000
-let dvra5 = (vra5 - vrb5) * 1000
-if tc5 < 0
-  echo "ERROR no crossing after k 13 to 3"
-else
-  let err5 = ((tc5 - 0.000299262747) * 3 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 13 to 3: error_pct $&err5  vnr at release $&dvnr5 mV, low $&dvnrpk5 mV, high $&dvnrpp5 mV  vrest low $&dvr5 mV, at release $&dvra5 mV"
-end
-let tc6 = -1
-meas tran tc6 when v(ton)=0.3 fall=1 td=0.000353264747
-meas tran vnrb6 find v(vnr) at=0.000351164747
-meas tran vnra6 find v(vnr) at=0.000353264747
-meas tran vnrmin6 min v(vnr) from=0.000351264747 to=0.000353264747
-meas tran vnrmax6 max v(vnr) from=0.000351264747 to=0.000353264747
-meas tran vrb6 find v(x2.vrest) at=0.000351164747
-meas tran vrmin6 min v(x2.vrest) from=0.000351264747 to=0.000353264747
-meas tran vra6 find v(x2.vrest) at=0.000353264747
-let dvnr6 = (vnra6 - vnrb6) * 1000
-let dvnrpk6 = (vnrmin6 - vnrb6) * 1000
-let dvnrpp6 = (vnrmax6 - vnrb6) * 1000
-let dvr6 = (vrmin6 - vrb6) * 1000
-let dvra6 = (vra6 - vrb6) * 1000
-if tc6 < 0
-  echo "ERROR no crossing after k 3 to 12"
-else
-  let err6 = ((tc6 - 0.000353264747) * 12 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 3 to 12: error_pct $&err6  vnr at release $&dvnr6 mV, low $&dvnrpk6 mV, high $&dvnrpp6 mV  vrest low $&dvr6 mV, at release $&dvra6 mV"
-end
-let tc7 = -1
-meas tran tc7 when v(ton)=0.3 fall=1 td=0.000369766747
-meas tran vnrb7 find v(vnr) at=0.000367666747
-meas tran vnra7 find v(vnr) at=0.000369766747
-meas tran vnrmin7 min v(vnr) from=0.000367766747 to=0.000369766747
-meas tran vnrmax7 max v(vnr) from=0.000367766747 to=0.000369766747
-meas tran vrb7 find v(x2.vrest) at=0.000367666747
-meas tran vrmin7 min v(x2.vrest) from=0.000367766747 to=0.000369766747
-meas tran vra7 find v(x2.vrest) at=0.000369766747
-let dvnr7 = (vnra7 - vnrb7) * 1000
-let dvnrpk7 = (vnrmin7 - vnrb7) * 1000
-let dvnrpp7 = (vnrmax7 - vnrb7) * 1000
-let dvr7 = (vrmin7 - vrb7) * 1000
-let dvra7 = (vra7 - vrb7) * 1000
-if tc7 < 0
-  echo "ERROR no crossing after k 12 to 4"
-else
-  let err7 = ((tc7 - 0.000369766747) * 4 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 12 to 4: error_pct $&err7  vnr at release $&dvnr7 mV, low $&dvnrpk7 mV, high $&dvnrpp7 mV  vrest low $&dvr7 mV, at release $&dvra7 mV"
-end
-let tc8 = -1
-meas tran tc8 when v(ton)=0.3 fall=1 td=0.000411268747
-meas tran vnrb8 find v(vnr) at=0.000409168747
-meas tran vnra8 find v(vnr) at=0.000411268747
-meas tran vnrmin8 min v(vnr) from=0.000409268747 to=0.000411268747
-meas tran vnrmax8 max v(vnr) from=0.000409268747 to=0.000411268747
-meas tran vrb8 find v(x2.vrest) at=0.000409168747
-meas tran vrmin8 min v(x2.vrest) from=0.000409268747 to=0.000411268747
-meas tran vra8 find v(x2.vrest) at=0.000411268747
-let dvnr8 = (vnra8 - vnrb8) * 1000
-let dvnrpk8 = (vnrmin8 - vnrb8) * 1000
-let dvnrpp8 = (vnrmax8 - vnrb8) * 1000
-let dvr8 = (vrmin8 - vrb8) * 1000
-let dvra8 = (vra8 - vrb8) * 1000
-if tc8 < 0
-  echo "ERROR no crossing after k 4 to 11"
-else
-  let err8 = ((tc8 - 0.000411268747) * 11 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 4 to 11: error_pct $&err8  vnr at release $&dvnr8 mV, low $&dvnrpk8 mV, high $&dvnrpp8 mV  vrest low $&dvr8 mV, at release $&dvra8 mV"
-end
-let tc9 = -1
-meas tran tc9 when v(ton)=0.3 fall=1 td=0.000428907111
-meas tran vnrb9 find v(vnr) at=0.000426807111
-meas tran vnra9 find v(vnr) at=0.000428907111
-meas tran vnrmin9 min v(vnr) from=0.000426907111 to=0.000428907111
-meas tran vnrmax9 max v(vnr) from=0.000426907111 to=0.000428907111
-meas tran vrb9 find v(x2.vrest) at=0.000426807111
-meas tran vrmin9 min v(x2.vrest) from=0.000426907111 to=0.000428907111
-meas tran vra9 find v(x2.vrest) at=0.000428907111
-let dvnr9 = (vnra9 - vnrb9) * 1000
-let dvnrpk9 = (vnrmin9 - vnrb9) * 1000
-let dvnrpp9 = (vnrmax9 - vnrb9) * 1000
-let dvr9 = (vrmin9 - vrb9) * 1000
-let dvra9 = (vra9 - vrb9) * 1000
-if tc9 < 0
-  echo "ERROR no crossing after k 11 to 5"
-else
-  let err9 = ((tc9 - 0.000428907111) * 5 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 11 to 5: error_pct $&err9  vnr at release $&dvnr9 mV, low $&dvnrpk9 mV, high $&dvnrpp9 mV  vrest low $&dvr9 mV, at release $&dvra9 mV"
-end
-let tc10 = -1
-meas tran tc10 when v(ton)=0.3 fall=1 td=0.000462909111
-meas tran vnrb10 find v(vnr) at=0.000460809111
-meas tran vnra10 find v(vnr) at=0.000462909111
-meas tran vnrmin10 min v(vnr) from=0.000460909111 to=0.000462909111
-meas tran vnrmax10 max v(vnr) from=0.000460909111 to=0.000462909111
-meas tran vrb10 find v(x2.vrest) at=0.000460809111
-meas tran vrmin10 min v(x2.vrest) from=0.000460909111 to=0.000462909111
-meas tran vra10 find v(x2.vrest) at=0.000462909111
-let dvnr10 = (vnra10 - vnrb10) * 1000
-let dvnrpk10 = (vnrmin10 - vnrb10) * 1000
-let dvnrpp10 = (vnrmax10 - vnrb10) * 1000
-let dvr10 = (vrmin10 - vrb10) * 1000
-let dvra10 = (vra10 - vrb10) * 1000
-if tc10 < 0
-  echo "ERROR no crossing after k 5 to 10"
-else
-  let err10 = ((tc10 - 0.000462909111) * 10 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 5 to 10: error_pct $&err10  vnr at release $&dvnr10 mV, low $&dvnrpk10 mV, high $&dvnrpp10 mV  vrest low $&dvr10 mV, at release $&dvra10 mV"
-end
-let tc11 = -1
-meas tran tc11 when v(ton)=0.3 fall=1 td=0.000481911111
-meas tran vnrb11 find v(vnr) at=0.000479811111
-meas tran vnra11 find v(vnr) at=0.000481911111
-meas tran vnrmin11 min v(vnr) from=0.000479911111 to=0.000481911111
-meas tran vnrmax11 max v(vnr) from=0.000479911111 to=0.000481911111
-meas tran vrb11 find v(x2.vrest) at=0.000479811111
-meas tran vrmin11 min v(x2.vrest) from=0.000479911111 to=0.000481911111
-meas tran vra11 find v(x2.vrest) at=0.000481911111
-let dvnr11 = (vnra11 - vnrb11) * 1000
-let dvnrpk11 = (vnrmin11 - vnrb11) * 1000
-let dvnrpp11 = (vnrmax11 - vnrb11) * 1000
-let dvr11 = (vrmin11 - vrb11) * 1000
-let dvra11 = (vra11 - vrb11) * 1000
-if tc11 < 0
-  echo "ERROR no crossing after k 10 to 6"
-else
-  let err11 = ((tc11 - 0.000481911111) * 6 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 10 to 6: error_pct $&err11  vnr at release $&dvnr11 mV, low $&dvnrpk11 mV, high $&dvnrpp11 mV  vrest low $&dvr11 mV, at release $&dvra11 mV"
-end
-let tc12 = -1
-meas tran tc12 when v(ton)=0.3 fall=1 td=0.000510913111
-meas tran vnrb12 find v(vnr) at=0.000508813111
-meas tran vnra12 find v(vnr) at=0.000510913111
-meas tran vnrmin12 min v(vnr) from=0.000508913111 to=0.000510913111
-meas tran vnrmax12 max v(vnr) from=0.000508913111 to=0.000510913111
-meas tran vrb12 find v(x2.vrest) at=0.000508813111
-meas tran vrmin12 min v(x2.vrest) from=0.000508913111 to=0.000510913111
-meas tran vra12 find v(x2.vrest) at=0.000510913111
-let dvnr12 = (vnra12 - vnrb12) * 1000
-let dvnrpk12 = (vnrmin12 - vnrb12) * 1000
-let dvnrpp12 = (vnrmax12 - vnrb12) * 1000
-let dvr12 = (vrmin12 - vrb12) * 1000
-let dvra12 = (vra12 - vrb12) * 1000
-if tc12 < 0
-  echo "ERROR no crossing after k 6 to 9"
-else
-  let err12 = ((tc12 - 0.000510913111) * 9 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 6 to 9: error_pct $&err12  vnr at release $&dvnr12 mV, low $&dvnrpk12 mV, high $&dvnrpp12 mV  vrest low $&dvr12 mV, at release $&dvra12 mV"
-end
-let tc13 = -1
-meas tran tc13 when v(ton)=0.3 fall=1 td=0.000531581778
-meas tran vnrb13 find v(vnr) at=0.000529481778
-meas tran vnra13 find v(vnr) at=0.000531581778
-meas tran vnrmin13 min v(vnr) from=0.000529581778 to=0.000531581778
-meas tran vnrmax13 max v(vnr) from=0.000529581778 to=0.000531581778
-meas tran vrb13 find v(x2.vrest) at=0.000529481778
-meas tran vrmin13 min v(x2.vrest) from=0.000529581778 to=0.000531581778
-meas tran vra13 find v(x2.vrest) at=0.000531581778
-let dvnr13 = (vnra13 - vnrb13) * 1000
-let dvnrpk13 = (vnrmin13 - vnrb13) * 1000
-let dvnrpp13 = (vnrmax13 - vnrb13) * 1000
-let dvr13 = (vrmin13 - vrb13) * 1000
-let dvra13 = (vra13 - vrb13) * 1000
-if tc13 < 0
-  echo "ERROR no crossing after k 9 to 7"
-else
-  let err13 = ((tc13 - 0.000531581778) * 7 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 9 to 7: error_pct $&err13  vnr at release $&dvnr13 mV, low $&dvnrpk13 mV, high $&dvnrpp13 mV  vrest low $&dvr13 mV, at release $&dvra13 mV"
-end
-let tc14 = -1
-meas tran tc14 when v(ton)=0.3 fall=1 td=0.000557012349
-meas tran vnrb14 find v(vnr) at=0.000554912349
-meas tran vnra14 find v(vnr) at=0.000557012349
-meas tran vnrmin14 min v(vnr) from=0.000555012349 to=0.000557012349
-meas tran vnrmax14 max v(vnr) from=0.000555012349 to=0.000557012349
-meas tran vrb14 find v(x2.vrest) at=0.000554912349
-meas tran vrmin14 min v(x2.vrest) from=0.000555012349 to=0.000557012349
-meas tran vra14 find v(x2.vrest) at=0.000557012349
-let dvnr14 = (vnra14 - vnrb14) * 1000
-let dvnrpk14 = (vnrmin14 - vnrb14) * 1000
-let dvnrpp14 = (vnrmax14 - vnrb14) * 1000
-let dvr14 = (vrmin14 - vrb14) * 1000
-let dvra14 = (vra14 - vrb14) * 1000
-if tc14 < 0
-  echo "ERROR no crossing after k 7 to 8"
-else
-  let err14 = ((tc14 - 0.000557012349) * 8 * $unitval / ($capval * 0.5) - 1) * 100
-  echo "k 7 to 8: error_pct $&err14  vnr at release $&dvnr14 mV, low $&dvnrpk14 mV, high $&dvnrpp14 mV  vrest low $&dvr14 mV, at release $&dvra14 mV"
-end
+meas tran afternew0 when v(ton)=0.3 fall=1 td=2.2001e-05
+meas tran settlednew0 when v(ton)=0.3 fall=1 td=0.000432003
+meas tran beforenew0 find v(vnr) at=1.9901e-05
+meas tran releasenew0 find v(vnr) at=2.2001e-05
+let stepnew0 = 1e3 * (releasenew0 - beforenew0)
+let deltanew0 = 100 * ((afternew0 - 2.2001e-05) / (settlednew0 - 0.000432003) - 1)
+meas tran afterold0 when v(ton_old)=0.3 fall=1 td=2.2001e-05
+meas tran settledold0 when v(ton_old)=0.3 fall=1 td=0.000432003
+meas tran beforeold0 find v(vnr_old) at=1.9901e-05
+meas tran releaseold0 find v(vnr_old) at=2.2001e-05
+let stepold0 = 1e3 * (releaseold0 - beforeold0)
+let deltaold0 = 100 * ((afterold0 - 2.2001e-05) / (settledold0 - 0.000432003) - 1)
+echo "k 1 to 15: new $&deltanew0 % and vnr $&stepnew0 mV, old $&deltaold0 % and vnr $&stepold0 mV"
+meas tran afternew1 when v(ton)=0.3 fall=1 td=0.000446005
+meas tran settlednew1 when v(ton)=0.3 fall=1 td=0.000996007
+meas tran beforenew1 find v(vnr) at=0.000443905
+meas tran releasenew1 find v(vnr) at=0.000446005
+let stepnew1 = 1e3 * (releasenew1 - beforenew1)
+let deltanew1 = 100 * ((afternew1 - 0.000446005) / (settlednew1 - 0.000996007) - 1)
+meas tran afterold1 when v(ton_old)=0.3 fall=1 td=0.000446005
+meas tran settledold1 when v(ton_old)=0.3 fall=1 td=0.000996007
+meas tran beforeold1 find v(vnr_old) at=0.000443905
+meas tran releaseold1 find v(vnr_old) at=0.000446005
+let stepold1 = 1e3 * (releaseold1 - beforeold1)
+let deltaold1 = 100 * ((afterold1 - 0.000446005) / (settledold1 - 0.000996007) - 1)
+echo "k 15 to 1: new $&deltanew1 % and vnr $&stepnew1 mV, old $&deltaold1 % and vnr $&stepold1 mV"
+meas tran afternew2 when v(ton)=0.3 fall=1 td=0.001150009
+meas tran settlednew2 when v(ton)=0.3 fall=1 td=0.001560725286
+meas tran beforenew2 find v(vnr) at=0.001147909
+meas tran releasenew2 find v(vnr) at=0.001150009
+let stepnew2 = 1e3 * (releasenew2 - beforenew2)
+let deltanew2 = 100 * ((afternew2 - 0.001150009) / (settlednew2 - 0.001560725286) - 1)
+meas tran afterold2 when v(ton_old)=0.3 fall=1 td=0.001150009
+meas tran settledold2 when v(ton_old)=0.3 fall=1 td=0.001560725286
+meas tran beforeold2 find v(vnr_old) at=0.001147909
+meas tran releaseold2 find v(vnr_old) at=0.001150009
+let stepold2 = 1e3 * (releaseold2 - beforeold2)
+let deltaold2 = 100 * ((afterold2 - 0.001150009) / (settledold2 - 0.001560725286) - 1)
+echo "k 1 to 14: new $&deltanew2 % and vnr $&stepnew2 mV, old $&deltaold2 % and vnr $&stepold2 mV"
+meas tran afternew3 when v(ton)=0.3 fall=1 td=0.001575441571
+meas tran settlednew3 when v(ton)=0.3 fall=1 td=0.002050443571
+meas tran beforenew3 find v(vnr) at=0.001573341571
+meas tran releasenew3 find v(vnr) at=0.001575441571
+let stepnew3 = 1e3 * (releasenew3 - beforenew3)
+let deltanew3 = 100 * ((afternew3 - 0.001575441571) / (settlednew3 - 0.002050443571) - 1)
+meas tran afterold3 when v(ton_old)=0.3 fall=1 td=0.001575441571
+meas tran settledold3 when v(ton_old)=0.3 fall=1 td=0.002050443571
+meas tran beforeold3 find v(vnr_old) at=0.001573341571
+meas tran releaseold3 find v(vnr_old) at=0.001575441571
+let stepold3 = 1e3 * (releaseold3 - beforeold3)
+let deltaold3 = 100 * ((afterold3 - 0.001575441571) / (settledold3 - 0.002050443571) - 1)
+echo "k 14 to 2: new $&deltanew3 % and vnr $&stepnew3 mV, old $&deltaold3 % and vnr $&stepold3 mV"
+meas tran afternew4 when v(ton)=0.3 fall=1 td=0.002129445571
+meas tran settlednew4 when v(ton)=0.3 fall=1 td=0.002540986033
+meas tran beforenew4 find v(vnr) at=0.002127345571
+meas tran releasenew4 find v(vnr) at=0.002129445571
+let stepnew4 = 1e3 * (releasenew4 - beforenew4)
+let deltanew4 = 100 * ((afternew4 - 0.002129445571) / (settlednew4 - 0.002540986033) - 1)
+meas tran afterold4 when v(ton_old)=0.3 fall=1 td=0.002129445571
+meas tran settledold4 when v(ton_old)=0.3 fall=1 td=0.002540986033
+meas tran beforeold4 find v(vnr_old) at=0.002127345571
+meas tran releaseold4 find v(vnr_old) at=0.002129445571
+let stepold4 = 1e3 * (releaseold4 - beforeold4)
+let deltaold4 = 100 * ((afterold4 - 0.002129445571) / (settledold4 - 0.002540986033) - 1)
+echo "k 2 to 13: new $&deltanew4 % and vnr $&stepnew4 mV, old $&deltaold4 % and vnr $&stepold4 mV"
+meas tran afternew5 when v(ton)=0.3 fall=1 td=0.002556526495
+meas tran settlednew5 when v(ton)=0.3 fall=1 td=0.003006528495
+meas tran beforenew5 find v(vnr) at=0.002554426495
+meas tran releasenew5 find v(vnr) at=0.002556526495
+let stepnew5 = 1e3 * (releasenew5 - beforenew5)
+let deltanew5 = 100 * ((afternew5 - 0.002556526495) / (settlednew5 - 0.003006528495) - 1)
+meas tran afterold5 when v(ton_old)=0.3 fall=1 td=0.002556526495
+meas tran settledold5 when v(ton_old)=0.3 fall=1 td=0.003006528495
+meas tran beforeold5 find v(vnr_old) at=0.002554426495
+meas tran releaseold5 find v(vnr_old) at=0.002556526495
+let stepold5 = 1e3 * (releaseold5 - beforeold5)
+let deltaold5 = 100 * ((afterold5 - 0.002556526495) / (settledold5 - 0.003006528495) - 1)
+echo "k 13 to 3: new $&deltanew5 % and vnr $&stepnew5 mV, old $&deltaold5 % and vnr $&stepold5 mV"
+meas tran afternew6 when v(ton)=0.3 fall=1 td=0.003060530495
+meas tran settlednew6 when v(ton)=0.3 fall=1 td=0.003473032495
+meas tran beforenew6 find v(vnr) at=0.003058430495
+meas tran releasenew6 find v(vnr) at=0.003060530495
+let stepnew6 = 1e3 * (releasenew6 - beforenew6)
+let deltanew6 = 100 * ((afternew6 - 0.003060530495) / (settlednew6 - 0.003473032495) - 1)
+meas tran afterold6 when v(ton_old)=0.3 fall=1 td=0.003060530495
+meas tran settledold6 when v(ton_old)=0.3 fall=1 td=0.003473032495
+meas tran beforeold6 find v(vnr_old) at=0.003058430495
+meas tran releaseold6 find v(vnr_old) at=0.003060530495
+let stepold6 = 1e3 * (releaseold6 - beforeold6)
+let deltaold6 = 100 * ((afterold6 - 0.003060530495) / (settledold6 - 0.003473032495) - 1)
+echo "k 3 to 12: new $&deltanew6 % and vnr $&stepnew6 mV, old $&deltaold6 % and vnr $&stepold6 mV"
+meas tran afternew7 when v(ton)=0.3 fall=1 td=0.003489534495
+meas tran settlednew7 when v(ton)=0.3 fall=1 td=0.003927036495
+meas tran beforenew7 find v(vnr) at=0.003487434495
+meas tran releasenew7 find v(vnr) at=0.003489534495
+let stepnew7 = 1e3 * (releasenew7 - beforenew7)
+let deltanew7 = 100 * ((afternew7 - 0.003489534495) / (settlednew7 - 0.003927036495) - 1)
+meas tran afterold7 when v(ton_old)=0.3 fall=1 td=0.003489534495
+meas tran settledold7 when v(ton_old)=0.3 fall=1 td=0.003927036495
+meas tran beforeold7 find v(vnr_old) at=0.003487434495
+meas tran releaseold7 find v(vnr_old) at=0.003489534495
+let stepold7 = 1e3 * (releaseold7 - beforeold7)
+let deltaold7 = 100 * ((afterold7 - 0.003489534495) / (settledold7 - 0.003927036495) - 1)
+echo "k 12 to 4: new $&deltanew7 % and vnr $&stepnew7 mV, old $&deltaold7 % and vnr $&stepold7 mV"
+meas tran afternew8 when v(ton)=0.3 fall=1 td=0.003968538495
+meas tran settlednew8 when v(ton)=0.3 fall=1 td=0.004382176858
+meas tran beforenew8 find v(vnr) at=0.003966438495
+meas tran releasenew8 find v(vnr) at=0.003968538495
+let stepnew8 = 1e3 * (releasenew8 - beforenew8)
+let deltanew8 = 100 * ((afternew8 - 0.003968538495) / (settlednew8 - 0.004382176858) - 1)
+meas tran afterold8 when v(ton_old)=0.3 fall=1 td=0.003968538495
+meas tran settledold8 when v(ton_old)=0.3 fall=1 td=0.004382176858
+meas tran beforeold8 find v(vnr_old) at=0.003966438495
+meas tran releaseold8 find v(vnr_old) at=0.003968538495
+let stepold8 = 1e3 * (releaseold8 - beforeold8)
+let deltaold8 = 100 * ((afterold8 - 0.003968538495) / (settledold8 - 0.004382176858) - 1)
+echo "k 4 to 11: new $&deltanew8 % and vnr $&stepnew8 mV, old $&deltaold8 % and vnr $&stepold8 mV"
+meas tran afternew9 when v(ton)=0.3 fall=1 td=0.004399815222
+meas tran settlednew9 when v(ton)=0.3 fall=1 td=0.004829817222
+meas tran beforenew9 find v(vnr) at=0.004397715222
+meas tran releasenew9 find v(vnr) at=0.004399815222
+let stepnew9 = 1e3 * (releasenew9 - beforenew9)
+let deltanew9 = 100 * ((afternew9 - 0.004399815222) / (settlednew9 - 0.004829817222) - 1)
+meas tran afterold9 when v(ton_old)=0.3 fall=1 td=0.004399815222
+meas tran settledold9 when v(ton_old)=0.3 fall=1 td=0.004829817222
+meas tran beforeold9 find v(vnr_old) at=0.004397715222
+meas tran releaseold9 find v(vnr_old) at=0.004399815222
+let stepold9 = 1e3 * (releaseold9 - beforeold9)
+let deltaold9 = 100 * ((afterold9 - 0.004399815222) / (settledold9 - 0.004829817222) - 1)
+echo "k 11 to 5: new $&deltanew9 % and vnr $&stepnew9 mV, old $&deltaold9 % and vnr $&stepold9 mV"
+meas tran afternew10 when v(ton)=0.3 fall=1 td=0.004863819222
+meas tran settlednew10 when v(ton)=0.3 fall=1 td=0.005278821222
+meas tran beforenew10 find v(vnr) at=0.004861719222
+meas tran releasenew10 find v(vnr) at=0.004863819222
+let stepnew10 = 1e3 * (releasenew10 - beforenew10)
+let deltanew10 = 100 * ((afternew10 - 0.004863819222) / (settlednew10 - 0.005278821222) - 1)
+meas tran afterold10 when v(ton_old)=0.3 fall=1 td=0.004863819222
+meas tran settledold10 when v(ton_old)=0.3 fall=1 td=0.005278821222
+meas tran beforeold10 find v(vnr_old) at=0.004861719222
+meas tran releaseold10 find v(vnr_old) at=0.004863819222
+let stepold10 = 1e3 * (releaseold10 - beforeold10)
+let deltaold10 = 100 * ((afterold10 - 0.004863819222) / (settledold10 - 0.005278821222) - 1)
+echo "k 5 to 10: new $&deltanew10 % and vnr $&stepnew10 mV, old $&deltaold10 % and vnr $&stepold10 mV"
+meas tran afternew11 when v(ton)=0.3 fall=1 td=0.005297823222
+meas tran settlednew11 when v(ton)=0.3 fall=1 td=0.005722825222
+meas tran beforenew11 find v(vnr) at=0.005295723222
+meas tran releasenew11 find v(vnr) at=0.005297823222
+let stepnew11 = 1e3 * (releasenew11 - beforenew11)
+let deltanew11 = 100 * ((afternew11 - 0.005297823222) / (settlednew11 - 0.005722825222) - 1)
+meas tran afterold11 when v(ton_old)=0.3 fall=1 td=0.005297823222
+meas tran settledold11 when v(ton_old)=0.3 fall=1 td=0.005722825222
+meas tran beforeold11 find v(vnr_old) at=0.005295723222
+meas tran releaseold11 find v(vnr_old) at=0.005297823222
+let stepold11 = 1e3 * (releaseold11 - beforeold11)
+let deltaold11 = 100 * ((afterold11 - 0.005297823222) / (settledold11 - 0.005722825222) - 1)
+echo "k 10 to 6: new $&deltanew11 % and vnr $&stepnew11 mV, old $&deltaold11 % and vnr $&stepold11 mV"
+meas tran afternew12 when v(ton)=0.3 fall=1 td=0.005751827222
+meas tran settlednew12 when v(ton)=0.3 fall=1 td=0.006168495888
+meas tran beforenew12 find v(vnr) at=0.005749727222
+meas tran releasenew12 find v(vnr) at=0.005751827222
+let stepnew12 = 1e3 * (releasenew12 - beforenew12)
+let deltanew12 = 100 * ((afternew12 - 0.005751827222) / (settlednew12 - 0.006168495888) - 1)
+meas tran afterold12 when v(ton_old)=0.3 fall=1 td=0.005751827222
+meas tran settledold12 when v(ton_old)=0.3 fall=1 td=0.006168495888
+meas tran beforeold12 find v(vnr_old) at=0.005749727222
+meas tran releaseold12 find v(vnr_old) at=0.005751827222
+let stepold12 = 1e3 * (releaseold12 - beforeold12)
+let deltaold12 = 100 * ((afterold12 - 0.005751827222) / (settledold12 - 0.006168495888) - 1)
+echo "k 6 to 9: new $&deltanew12 % and vnr $&stepnew12 mV, old $&deltaold12 % and vnr $&stepold12 mV"
+meas tran afternew13 when v(ton)=0.3 fall=1 td=0.006189164555
+meas tran settlednew13 when v(ton)=0.3 fall=1 td=0.006610595127
+meas tran beforenew13 find v(vnr) at=0.006187064555
+meas tran releasenew13 find v(vnr) at=0.006189164555
+let stepnew13 = 1e3 * (releasenew13 - beforenew13)
+let deltanew13 = 100 * ((afternew13 - 0.006189164555) / (settlednew13 - 0.006610595127) - 1)
+meas tran afterold13 when v(ton_old)=0.3 fall=1 td=0.006189164555
+meas tran settledold13 when v(ton_old)=0.3 fall=1 td=0.006610595127
+meas tran beforeold13 find v(vnr_old) at=0.006187064555
+meas tran releaseold13 find v(vnr_old) at=0.006189164555
+let stepold13 = 1e3 * (releaseold13 - beforeold13)
+let deltaold13 = 100 * ((afterold13 - 0.006189164555) / (settledold13 - 0.006610595127) - 1)
+echo "k 9 to 7: new $&deltanew13 % and vnr $&stepnew13 mV, old $&deltaold13 % and vnr $&stepold13 mV"
+meas tran afternew14 when v(ton)=0.3 fall=1 td=0.006636025698
+meas tran settlednew14 when v(ton)=0.3 fall=1 td=0.007054777698
+meas tran beforenew14 find v(vnr) at=0.006633925698
+meas tran releasenew14 find v(vnr) at=0.006636025698
+let stepnew14 = 1e3 * (releasenew14 - beforenew14)
+let deltanew14 = 100 * ((afternew14 - 0.006636025698) / (settlednew14 - 0.007054777698) - 1)
+meas tran afterold14 when v(ton_old)=0.3 fall=1 td=0.006636025698
+meas tran settledold14 when v(ton_old)=0.3 fall=1 td=0.007054777698
+meas tran beforeold14 find v(vnr_old) at=0.006633925698
+meas tran releaseold14 find v(vnr_old) at=0.006636025698
+let stepold14 = 1e3 * (releaseold14 - beforeold14)
+let deltaold14 = 100 * ((afterold14 - 0.006636025698) / (settledold14 - 0.007054777698) - 1)
+echo "k 7 to 8: new $&deltanew14 % and vnr $&stepnew14 mV, old $&deltaold14 % and vnr $&stepold14 mV"
 .endc
+
 .end
