@@ -115,7 +115,7 @@ RnoiseC25  x1.xcore.rc25    0                {huge} temp={hot}
 * Operating point from the transient
 *------------------------------------------------------------------------------
 * Every value is 0 V during the transient, which starts at zero supply.
-.param set_vn1=0 set_vpp=0 set_vpc=0 set_vctat=0 set_vcn=0 set_vcp=0 set_va=0 set_r2=0 set_vps=0 set_itrim=0 set_vp=0 set_vnrc=0 set_vnr=0 set_run=0
+.param set_vn1=0 set_vpp=0 set_vpc=0 set_vctat=0 set_vcn=0 set_vcp=0 set_va=0 set_r2=0 set_vps=0 set_itrim=0 set_vp=0 set_vnrc=0 set_vnr=0 set_run=0 set_tmr=0 set_vrest=0 set_vrest8=0 set_vrest_lower=0 set_vrest_upper=0
 .nodeset v(x1.vn1)={set_vn1}
 .nodeset v(x1.vpp)={set_vpp}
 .nodeset v(x1.vpc)={set_vpc}
@@ -130,6 +130,11 @@ RnoiseC25  x1.xcore.rc25    0                {huge} temp={hot}
 .nodeset v(x1.vnrc)={set_vnrc}
 .nodeset v(x1.vnr)={set_vnr}
 .nodeset v(x1.xstartup.run)={set_run}
+.nodeset v(x1.xmirror.tmr)={set_tmr}
+.nodeset v(x1.xontime.vrest)={set_vrest}
+.nodeset v(x1.xontime.vrest8)={set_vrest8}
+.nodeset v(x1.xontime.vrest_lower)={set_vrest_lower}
+.nodeset v(x1.xontime.vrest_upper)={set_vrest_upper}
 
 .control
 set num_threads=1
@@ -138,7 +143,7 @@ let ptat = 0
 let ctat = 0
 let current = vector(4) * 0
 
-save v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) v(x1.vn1) v(x1.vpp) v(x1.vpc) v(x1.vctat) v(x1.vcn) v(x1.vcp) v(x1.xcore.va) v(x1.xcore.r2) v(x1.vps) v(x1.itrim) v(x1.xmirror.vp) v(x1.vnrc) v(x1.vnr) v(x1.xstartup.run)
+save v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) v(x1.vn1) v(x1.vpp) v(x1.vpc) v(x1.vctat) v(x1.vcn) v(x1.vcp) v(x1.xcore.va) v(x1.xcore.r2) v(x1.vps) v(x1.itrim) v(x1.xmirror.vp) v(x1.vnrc) v(x1.vnr) v(x1.xstartup.run) v(x1.xmirror.tmr) v(x1.xontime.vrest) v(x1.xontime.vrest8) v(x1.xontime.vrest_lower) v(x1.xontime.vrest_upper)
 tran 10u 2.5m
 
 let last = length(time) - 1
@@ -207,6 +212,16 @@ let value = v(x1.vnr)[last]
 alterparam set_vnr = $&value
 let value = v(x1.xstartup.run)[last]
 alterparam set_run = $&value
+let value = v(x1.xmirror.tmr)[last]
+alterparam set_tmr = $&value
+let value = v(x1.xontime.vrest)[last]
+alterparam set_vrest = $&value
+let value = v(x1.xontime.vrest8)[last]
+alterparam set_vrest8 = $&value
+let value = v(x1.xontime.vrest_lower)[last]
+alterparam set_vrest_lower = $&value
+let value = v(x1.xontime.vrest_upper)[last]
+alterparam set_vrest_upper = $&value
 let kelvin = @rsupply[temp] + 273.15
 alterparam kelvin = $&kelvin
 alterparam settled = 1

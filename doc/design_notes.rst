@@ -707,49 +707,70 @@ CI).
 
 Note 32 put the start-up misses at the crossed corners down to the sink's
 boost ending before the core ran at full current. Rerun at ff with high
-resistors after the 1 ms ramp, the first mirror's boost ended at 1979 us,
-about 1.2 ms after the core ran, and still the outputs took 534 us and the
-sink 660 us. The cause was the slow settling of vp and vnr. The boost now
-feeds two copies of the sink's k2 leg from four output stacks, and while it
-runs three more PMOS reference stacks and six NMOS feed units join vp, so
-vp carries four times the reference's current at the same density. The
-start-up then reads 361 us at tt, 319 us at ss_cold, 382 us at ff_hot,
-358 us with ss at 70 C and 484 us with ff and high resistors at 70 C, the
-last with 16 us to spare (startup deck, signoff sim, one corner a run).
-The boost's timer is discharged by a copy of the sink reference, so it runs
-only once the core does, and it ends at 973 us at tt and 1102 us with ff
-and high resistors, after the sink has settled.
+resistors after the 1 ms ramp, the boost ended at 1979 us, about 1.2 ms
+after the core ran, and still the outputs took 534 us and the sink 660 us.
+The cause was the slow settling of vp and vnr, not the timer, so timing the
+boost from the release of the kick alone could not mend it.
 
-67. Boost legs 0.5 % strong
-===========================
+67. Four attempts on the start-up at the crossings
+==================================================
 
-Built from cells of 4.06 um, the boost's two copies of the k2 leg held the
-boosted sink 0.5 % above its settled value, and the sink stepped down when
-the boost ended. At 4.08 um the boosted sink lies within 0.2 % of it at tt
-and with ff and high resistors.
+The first three fed two copies of the sink's k2 leg from four output stacks
+(cells of 4.08 um, because at 4.06 um the boosted sink sat 0.5 % above its
+settled value and stepped down when the boost ended), and while the boost
+ran joined three more PMOS reference stacks and six NMOS feed units to vp,
+so that vp carried four times the reference's current at the same density.
 
-68. Parallel copies cost every whole-macro run
-==============================================
+- Copies drawn as separate instances, a kick detector that held the timer
+  at vdd while the start-up kicked, so that the boost ran from the kick's
+  release, and a keeper held to a few nA by a bias of its own: about 110
+  devices and 660 circuit equations more in every whole-macro run (the
+  ontime bench at tt took 39,268 Newton iterations on 4,749 equations
+  against 36,528 on 4,085). After a trim code step the weakly held timer
+  node took ngspice 20 to 30 iterations a time point, the trim bench at
+  ff_hot ran for more than 18 minutes where it had taken about 30 s, and
+  the operating point at ff_hot, 70 C, code 16 and k = 0 failed and left
+  the core off.
+- Equal copies as one instance with m, and the keeper pulled straight to
+  vss: the start-up read 361 us at tt, 319 us at ss_cold, 382 us at ff_hot,
+  358 us with ss at 70 C and 484 us with ff and high resistors at 70 C, and
+  the operating point converged in the 63 cases checked (signoff sim, one
+  corner a run, with the sink of note 57).
+- The same mirror with the sink of note 58: in CI's run of 1634007 the
+  whole macro at tt fell into the resistor's false state of note 60
+  (va = -0.93 V, r2 = -0.80 V) on the on-time bench's power-up, and the
+  sink drew 1.24 uA at k = 15; the noise bench's operating point failed at
+  tt, the co-simulation at ss_cold stopped on Icarus's time reversal, and
+  the trim rejected mismatch sample 3 (-0.80 % at code 16 against an
+  acceptance of 0.77 %).
 
-Drawn as separate instances, the boost's parallel copies added about 110
-devices and 660 circuit equations to every whole-macro run. The matrix
-factor time per Newton iteration more than doubled and the ontime bench at
-tt took 39,268 iterations on 4,749 equations against 36,528 on 4,085.
-Equal parallel copies are now one instance with m, and mult gives their
-mismatch draw the sigma of the copies' mean. The boost holds no matched
-ratio that the rows judge once it has ended.
+The fourth, a smaller change, halved the decoupling on vp (XCP from 1.3 pF
+to 0.65 pF) in the mirror of 2acdaea. With ff, high resistors and 70 C the
+sink's start-up after the 1 ms ramp went from 662 us to 644 us, the outputs
+still read 509 us to 522 us, and the ripple deck at ss_cold read within
+0.35 %. The outputs there settle to 14.7 nA at the untrimmed code, and the
+slow part lies with the core and vnr, not with vp's decoupling. It was not
+kept.
 
-69. A weakly held timer node stalled ngspice
-============================================
+The mirror of 2acdaea stays, whose start-up holds at the locked corners.
+With the sink of note 58 the crossed start-up reads 662 us with ff, high
+resistors and 70 C (the sink after the 1 ms ramp; four of the six readings
+above 500 us) and 529 us with ss at 70 C (the sink after the 10 us ramp;
+the outputs 475 us), by signoff sim, one corner a run, outside CI. Both
+cases stand in signoff/pending.
 
-A keeper held to a few nA by a bias of its own, and a kick detector that
-held the timer at vdd while vnrc sat near vdd, left the timer node within
-microvolts of vss on nanoamps once the boost had ended. After a trim code
-step ngspice then took 20 to 30 Newton iterations a time point for tens of
-microseconds, and the trim bench at ff_hot ran for more than 18 minutes
-where it had taken about 30 s. With the larger boost the operating point at
-ff_hot, 70 C, code 16 and k = 0 also failed gmin and source stepping and
-left the core off (replica 0.0 nA). The keeper now pulls the timer node
-straight to vss, as in the first mirror, and the operating point converges
-to the true point in all 63 cases checked (seven corners, nine cases of
-code, k, temperature and supply).
+68. On-times back to back moved the settled reading
+===================================================
+
+With the step paced fine only while a ramp runs (note 65), the 400 us
+waits after each change of k cost about 700 time points at the 10 us
+limit. Run back to back (2 us between the on-time after a change and the
+settled one, and 2 us to the next change), the on-time run at tt took
+23,998 Newton iterations against 25,245, 5 % fewer, but the settled
+on-times moved by up to -1.02 % from the run with the waits, and the
+after-change ones by up to -0.54 %. With 100 us waits the run took 24,342
+iterations and the settled on-times moved by up to -0.18 %. vnr settles
+with a time constant near 100 us (note 61), so the settled on-time needs
+its wait, and the run keeps 400 us. A slower end of each release, which
+closes the precharge path, cost more than the 2 ns edge: 28,107 iterations
+at 200 ns and 33,830 at 1 us (libngspice's rusage, tt, outside CI).

@@ -105,7 +105,7 @@ XMOrC    rep     repc    yor     yor   sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 a
 *------------------------------------------------------------------------------
 XMIN     repb    rep_en  vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; long L for low leakage
 XMIP     repb    rep_en  vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; long L for low leakage
-XMTN     repc    rep_en  vp      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; passe vp, which sits low
+XMTN     repc    rep_en  vp      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; passes vp, which sits low
 XMTP     repc    repb    vp      vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; completes the gate at ff
 XMTU     repc    rep_en  vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; turns the replica cascode off
 
@@ -146,69 +146,38 @@ XMRD     srb     vdd     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0
 *------------------------------------------------------------------------------
 * Sink start-up boost
 *------------------------------------------------------------------------------
-* From power-up until the timer fires, an 80 nA copy of the sink source
-* feeds two copies of the sink's k2 leg. vnr then moves about seven times
-* faster and sits where the reference alone holds it. The source is four
-* output stacks and the legs are built as in the sink, so the ratio tracks
-* over the corners. Strings of four carry less than strings of eight, so
-* their cells are 4.08 um wide against the sink's 4 um, which held the
-* boosted sink within 0.2 % of its settled value at tt and with ff and high
-* resistors. At 4.06 um it sat 0.5 % high and stepped down at the end of the
-* boost. A scaled source of two short stacks and a single wide cell held the
-* boosted sink 2 % low with ss and low resistors and 0.7 % high with ff and
-* high resistors, and no width of the cell suited both.
-* Equal copies in parallel are one instance with m, and mult gives their
-* mismatch draw the sigma of the copies' mean. Drawn as separate instances
-* they added about 110 devices and 660 circuit equations to every
-* whole-macro run, and each Newton iteration cost about 45 % more.
-* The boost ends in three steps. bst1 isolates the boost gates vpb, vnb and
-* vcb from vp, vnr and vnrc, bst2 opens the one switch that joins the boost
-* source and legs to vnr, and bst2n and bst3 park the gates at their rails.
-* The source and legs balance each other behind the open switch, and their
-* channel charge stays off vp, vnr and vnrc, which see only the charge of
-* minimum switches. Their join bsb is parked at vdd too. Left floating, it
-* took that charge, fell to -0.36 V and drained vnr through XMBD, and the
-* sink dropped by 2.6 %.
+* From power-up until the timer fires, an 80 nA copy of the sink source feeds
+* one sink cell at the reference's current density. vnr then moves nine times
+* faster and sits where the reference alone holds it. The boost ends in
+* three steps. bst1 isolates the boost gates vpb, vnb and vcb from vp, vnr
+* and vnrc, bst2 opens the one switch that joins the boost source and cell
+* to vnr, and bst2n and bst3 park the gates at their rails. The source and
+* cell balance each other behind the open switch, and their channel charge
+* stays off vp, vnr and vnrc, which see only the charge of minimum switches.
 * tmr rises with the supply on its capacitor to vdd and is discharged by a
 * small copy of the sink reference on vnb, which conducts only once the core
-* runs. The keeper latches tmr at vss once it crosses the inverter. The
-* boost is then off for good and draws nothing, and supply ripple can't
-* restart it. The copy hangs on vnb, not vnr, because the collapse of tmr
-* would otherwise pull its gate charge out of vnr.
-* The keeper pulls tmr straight to vss. A keeper held to a few nA by a bias
-* of its own, or a kick detector that held tmr at vdd while vnrc sat near
-* vdd, left tmr and the timer stack within microvolts of vss on nanoamps.
-* With the speed-up parked, ngspice then took 20 to 30 Newton iterations a
-* time point for tens of microseconds after a trim code step, and the trim
-* bench at ff_hot ran for minutes. Timed from power-up, the boost still ends
-* after the sink has settled, 1.1 ms after power-up with ff and high
-* resistors.
-* bst1 comes through two more inverters to keep its edge square. On a slow
-* edge bst2n parked itd while XMEG still passed itrim, which pulled itrim
-* down by 150 mV. The chain and the PMOS parks are long devices, because
-* short ones drew enough from the supply to put 8 % spikes on the outputs.
-XMSB_1   sb1     vpb     vdd     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4          ; four output stacks in one, 80 nA
-XMSB_2   sb2     vpb     sb1     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-XMSB_3   sb3     vpb     sb2     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-XMSB_4   sb4     vpb     sb3     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-XMSB_5   sb5     vpb     sb4     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-XMSB_6   sb6     vpb     sb5     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-XMSB_7   yb      vpb     sb6     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
-XMSBC    bsb     vpb     yb      yb    sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4             ; four of XMPC
-XMBD     vnr     bst2    bsb     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; one switch for source and legs, long against leakage into vnr
-XMBU     bsb     bst3    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; then parks the join at vdd, which holds XMBD at VGS below 0
-XMRBC    bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 m=8 mult=8        ; eight cascode fingers as XMRC, on a switched copy of vnrc
-XMRBS    xb      vdd     tb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8     ; the legs' eight top switches, always on
-XMRB_1   tb      vnb     mb1     vss   sky130_fd_pr__nfet_01v8 w=4.08 l=15 ad=1.183 as=1.183 pd=8.74 ps=8.74 m=4 mult=4         ; four strings of four cells as two k2 legs, widened as short strings carry less
-XMRB_2   mb1     vnb     mb2     vss   sky130_fd_pr__nfet_01v8 w=4.08 l=15 ad=1.183 as=1.183 pd=8.74 ps=8.74 m=4 mult=4
-XMRB_3   mb2     vnb     mb3     vss   sky130_fd_pr__nfet_01v8 w=4.08 l=15 ad=1.183 as=1.183 pd=8.74 ps=8.74 m=4 mult=4
-XMRB_4   mb3     vnb     bb      vss   sky130_fd_pr__nfet_01v8 w=4.08 l=15 ad=1.183 as=1.183 pd=8.74 ps=8.74 m=4 mult=4
-XMRBG    bb      vdd     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8      ; the legs' eight bottom switches, always on
-XMPG     vpb     bst1    vp      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passe vp while boosting, short for little channel charge
-XMPU     vpb     bst3    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; then parks the source at VSG = 0
-XMNG     vnb     bst1    vnr     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passe vnr while boosting, short for little channel charge
-XMND     vnb     bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; then parks the legs at VGS = 0
-XMCG     vcb     bst1    vnrc    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passe vnrc while boosting, short for little channel charge
+* runs. The keeper latches tmr at vss once it crosses the inverter. The boost
+* is then off for good and draws nothing, and supply ripple can't restart it.
+* The copy hangs on vnb, not vnr, because the collapse of tmr would otherwise
+* pull its gate charge out of vnr.
+XMSB_1   sb1     vpb     vdd     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=17.5 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; W/L of eight sink sources
+XMSB_2   yb      vpb     sb1     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=17.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMSBC    bsb     vpb     yb      yb    sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58        ; self-cascode at XMSC's density
+XMBD     vnr     bst2    bsb     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; one switch for source and cell, long against leakage into vnr
+XMRBC1   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42    ; eight cascode fingers as XMRC, on a switched copy of vnrc
+XMRBC2   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC3   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC4   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC5   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC6   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC7   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRBC8   bsb     vcb     xb      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMRB     xb      vnb     vss     vss   sky130_fd_pr__nfet_01v8 w=4.45 l=15 ad=1.291 as=1.291 pd=9.48 ps=9.48     ; one sink cell, widened to take 80 nA at the reference's vnr
+XMPG     vpb     bst1    vp      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; passes vp while boosting
+XMPU     vpb     bst3    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58     ; then parks the copy at VSG = 0
+XMNG     vnb     bst1    vnr     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; passes vnr while boosting
+XMND     vnb     bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; then parks the cell at VGS = 0
+XMCG     vcb     bst1    vnrc    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; passes vnrc while boosting
 XMCD     vcb     bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; then parks the cascode fingers
 
 XMT_1    tmr     vnb     st1     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; seven in series, near 1 nA out of tmr
@@ -221,48 +190,16 @@ XMT_7    st6     vnb     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.1
 XMTK     tmr     bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; keeper
 XMTI1    bstn    tmr     vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; long pair, small crossbar current on the slow edge
 XMTI2    bstn    tmr     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTJ1    bsj     bstn    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; two more stages square the edge of bst1
-XMTJ2    bsj     bstn    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTJ3    bsk     bsj     vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTJ4    bsk     bsj     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI3    bst1    bsk     vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTI4    bst1    bsk     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTD1    bstd    bst1    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; slow pair, bst2 follows bst1 some tens of ns late
+XMTI3    bst1    bstn    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTI4    bst1    bstn    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD1    bstd    bst1    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; slow pair, bst2 follows bst1 a few ns late
 XMTD2    bstd    bst1    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTD3    bst2    bstd    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTD4    bst2    bstd    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTD5    bst2n   bst2    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTD6    bst2n   bst2    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTD7    bst3    bst2n   vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTD8    bst3    bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-*------------------------------------------------------------------------------
-* Reference speed-up
-*------------------------------------------------------------------------------
-* While the boost runs, three more PMOS reference stacks and six NMOS feed
-* units join vp. vp then carries four times the reference's current at the
-* same density and settles faster, and its level holds because the copies
-* are the unit devices themselves. Their gates vpd and itd and their drains
-* vq are switched, so bst1 cuts them off vp and itrim at once and vp sees the
-* charge of minimum switches only. With the drains on vp, the gate step of
-* the copies' cascodes reached vp through their overlap and dropped the
-* outputs by 0.5 % at the end of the boost.
-XMNE     xe      itd     vss     vss   sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6               ; six units of XMN1
-XMNEC    vq      vcb     xe      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 mult=6        ; six of XMN1C
-XMPE_1   se1     vpd     vdd     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3          ; three reference stacks in one
-XMPE_2   se2     vpd     se1     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3
-XMPE_3   se3     vpd     se2     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3
-XMPE_4   se4     vpd     se3     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3
-XMPE_5   se5     vpd     se4     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3
-XMPE_6   se6     vpd     se5     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3
-XMPE_7   ye      vpd     se6     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=3 mult=3
-XMPEC    vq      vpd     ye      ye    sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3             ; three of XMPC
-XMEG     itd     bst1    itrim   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passe itrim while boosting, short for little channel charge
-XMED     itd     bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; then parks the feed at VGS = 0
-XMEPG    vpd     bst1    vp      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; passe vp while boosting, short for little channel charge
-XMEPU    vpd     bst3    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; then parks the stacks at VSG = 0
-XMEQ     vq      bst1    vp      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; joins the copies' drains to vp while boosting
-XMEQU    vq      bst3    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; then parks them at vdd, which holds XMEQ at VGS below 0
+XMTD3    bst2    bstd    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTD4    bst2    bstd    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD5    bst2n   bst2    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTD6    bst2n   bst2    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTD7    bst3    bst2n   vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTD8    bst3    bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *------------------------------------------------------------------------------
 * NMOS cascode bias, 5 nA
@@ -305,7 +242,7 @@ Cw_ys      ys      vss 2f
 Cw_xr      xr      vss 1f
 Cw_bp      bp      vss 2f
 Cw_sr      sr      vss 1f
-Cw_yb      yb      vss 8f
+Cw_yb      yb      vss 1f
 Cw_vpb     vpb     vss 2f
 Cw_vnb     vnb     vss 2f
 Cw_tmr     tmr     vss 2f
@@ -314,17 +251,9 @@ Cw_bst2    bst2    vss 2f
 Cw_bst2n   bst2n   vss 2f
 Cw_bsb     bsb     vss 1f
 Cw_xb      xb      vss 1f
-Cw_tb      tb      vss 1f
-Cw_bb      bb      vss 1f
 Cw_vcb     vcb     vss 2f
 Cw_bst3    bst3    vss 2f
-Cw_itd     itd     vss 2f
-Cw_vpd     vpd     vss 3f
-Cw_vq      vq      vss 2f
-Cw_ye      ye      vss 6f
 Cw_bstn    bstn    vss 2f
-Cw_bsj     bsj     vss 2f
-Cw_bsk     bsk     vss 2f
 Cw_repb    repb    vss 2f
 Cw_repc    repc    vss 3f
 Cw_yo0     yo0     vss 2f
