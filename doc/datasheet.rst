@@ -13,18 +13,19 @@ nanobias datasheet
 nanobias is a trimmed nanoamp bias generator on SKY130 for the power
 management of a self-powered sensor node. The reference current is the sum
 of a subthreshold beta-multiplier PTAT loop (I = VT ln 8 / RP, with M2's
-body at vss) and a VGS/R CTAT loop on a regular-VT nfet_01v8 near 0.4 V. With
-the resistor's temperature coefficient in place the CTAT current falls only
-3 % from 27 C to 70 C, so a PTAT share of 10.3 % flattens the sum of the
-drawn core at tt, at ss with high and at ff with low resistors. A 5-bit
+body at vss) and a VGS/R CTAT loop on a regular-VT nfet_01v8 near 0.4 V.
+With the resistor's temperature coefficient in place the CTAT current falls
+only 3 % from 27 C to 70 C, so a PTAT share of 10.3 % flattens the sum of
+the drawn core at tt, at ss with high and at ff with low resistors. A 5-bit
 binary-weighted PMOS DAC of 45 fixed and 31 switched units scales the sum,
 and a cascoded mirror turns it into four 20 nA sources, a 20 nA replica and
 a 10 nA sink reference. The on-time sink copies that reference into legs of
 1, 2, 4 and 8 units of about one unit's gate area each, switched at both
 ends in a fixed order. Their cascodes drain into one node under a common
-stack of lvt devices, so that ton sees few drains, and an 80 nA boost at
-the reference's current density settles the sink's gate line after
-power-up.
+stack of lvt devices, so that ton sees few drains. The strings of the off
+legs rest at levels read off a running copy of a leg string, so that a
+change of k exchanges little charge with the sink's gate line, and an 80 nA
+boost at the reference's current density settles that line after power-up.
 
 Both loops have a zero-current state. The start-up kicks them, shorting
 their resistors while it does, and releases only when the CTAT current
@@ -89,7 +90,7 @@ point fails or leaves an output off.
 ==================
 
 Every figure in this datasheet comes from the run of ``.ci/run`` on a clean
-clone of commit b215a9f, unless it says otherwise. In that run the core and
+clone of commit 36facc2, unless it says otherwise. In that run the core and
 trim DAC are the netlist extracted from their layout, and the start-up,
 mirror and on-time sink are schematics with estimated wire loads. The
 corners are typical (tt, 1.7 V, 27 C), slow (ss, 1.5 V, 0 C, high resistors
@@ -97,30 +98,49 @@ and capacitors) and fast (ff, 1.9 V, 70 C, low resistors and capacitors),
 and the mismatch rows use 20 fixed seeds at typical. The table below gives
 the worst value of each row over those corners, and the source of each.
 
-=================================== ========= ========== ==================== ==========
-characteristic                      worst     limit      where                source
-=================================== ========= ========== ==================== ==========
-trimmed output, 0.2 V to VDD - 0.9 V -0.20 %  +-3 %      tt                   extracted
-trimmed output, own trim per corner +0.49 %   +-3 %      ss, 27 C, 1.7 V      extracted
-trimmed output, 20 samples          -1.86 %   +-3 %      tt, sample 1         extracted
-drift after trim, 0 C to 70 C       -0.78 %   -20/+30 %  ff                   extracted
-line, 1.5 V to 1.9 V                +0.59 %   1 %        ss                   extracted
-ripple, 100 mV at 1 MHz             -0.36 %   2 %        ss                   extracted
-start-up, ramps of 10 us and 1 ms   438 us    500 us     ff                   schematic
-on-time, codes 1 to 15              +1.07 %   +-3 %      ff                   schematic
-on-time, 20 samples                 -1.98 %   +-3 %      tt, sample 3         schematic
-on-time 2 us after a change of k    +2.34 %   +-3 %      ss                   schematic
-on-time with the code register      +1.05 %   +-3 %      ff                   schematic
-quiescent current                   96.8 nA   120 nA     tt                   schematic
-gain margin of the self-bias loop   9.2 dB    6 dB       ss                   schematic
-model against the extracted current -0.04 %   +-1 %      ff                   model
-trim yield, 2000 parts              100 %     99 %       tt                   model
-output noise, 1 Hz to 10 kHz        0.109 %   1 %        ss                   schematic
-=================================== ========= ========== ==================== ==========
+==================================== ========= ========== ==================== ==========
+characteristic                       worst     limit      where                source
+==================================== ========= ========== ==================== ==========
+trimmed output, 0.2 V to VDD - 0.9 V -0.20 %   +-3 %      tt                   extracted
+trimmed output, own trim per corner  +0.49 %   +-3 %      ss, 27 C, 1.7 V      extracted
+trimmed output, 20 samples           -1.89 %   +-3 %      tt, sample 6         extracted
+drift after trim, 0 C to 70 C        -0.78 %   -20/+30 %  ff                   extracted
+line, 1.5 V to 1.9 V                 +0.59 %   1 %        ss                   extracted
+ripple, 100 mV at 1 MHz              +0.35 %   2 %        ss, the sink         extracted
+start-up, ramps of 10 us and 1 ms    441 us    500 us     ff                   schematic
+on-time, codes 1 to 15               +1.08 %   +-3 %      ss                   schematic
+on-time, 20 samples                  +2.05 %   +-3 %      tt, sample 6         schematic
+on-time 2 us after a change of k     +1.95 %   +-3 %      ss                   schematic
+the same, 20 samples                 -2.59 %   +-3 %      tt, sample 8         schematic
+on-time with the code register       +1.08 %   +-3 %      ss                   schematic
+quiescent current                    104.2 nA  120 nA     tt                   schematic
+gain margin of the self-bias loop    9.2 dB    6 dB       ss                   schematic
+model against the extracted current  -0.04 %   +-1 %      ff                   model
+trim yield, 2000 parts               99.45 %   99 %       tt                   model
+output noise, 1 Hz to 10 kHz         0.109 %   1 %        ss                   schematic
+==================================== ========= ========== ==================== ==========
 
 The DAC covers 25.59 % below and 25.59 % above the mid-code current, with
 steps of 1.64 % to 1.68 % (dac deck). Each row is judged by ``signoff run
 signoff/nanobias.toml``, and spec/table.md of the run lists them in full.
+
+The crossed configuration (``signoff run signoff/nanobias_crossed.toml``)
+runs the start-up and the on-times right after a change of k at four
+corners outside the locked three, in the same run. The table below gives
+its worst figures.
+
+==================================== ========= ========== ==================== ==========
+characteristic                       worst     limit      where                source
+==================================== ========= ========== ==================== ==========
+start-up, ramps of 10 us and 1 ms    662 us    500 us     ff, 70 C, high R     schematic
+start-up, ramps of 10 us and 1 ms    529 us    500 us     ss, 70 C, 1.5 V      schematic
+on-time 2 us after a change of k     -2.26 %   +-3 %      fs, 70 C, 1.9 V      schematic
+==================================== ========= ========== ==================== ==========
+
+The start-up misses its limit at both crossings, where the core and the
+sink's gate line settle slowly at the untrimmed code. signoff/pending lists
+it, and doc/design_notes.rst (notes 66 and 67) gives the cause and the four
+attempts made.
 
 5. Offset and spread
 ====================
@@ -139,14 +159,18 @@ runs                                untrimmed mean % untrimmed sigma % codes    
 tt, 27 C, 1.7 V                     -1.03            0.00              16 to 16 -0.20          0.00            -0.20
 ss, 27 C, 1.7 V                     -13.15           0.00              25 to 25 +0.48          0.00            +0.48
 ff, 27 C, 1.7 V                     +15.96           0.00              7 to 7   -0.33          0.00            -0.33
-20 mismatch samples, tt             -0.71            2.85              12 to 19 -0.05          0.77            -1.86
-2000 model parts, tt                -1.08            2.56              12 to 22 -0.02          0.66            -2.31
+20 mismatch samples, tt             -0.68            2.83              12 to 19 -0.20          0.74            -1.89
+2000 model parts, tt                -1.05            3.15              11 to 24 -0.00          0.66            -2.23
 =================================== ================ ================= ======== ============== =============== ===============
 
-Every one of the 2000 model parts trimmed, and all of them held every output
-within 3 % (trim yield 100 %). The model's untrimmed sigma of 2.56 % comes
-from the ten matched groups of the core listed in section 8, and the 20
-simulated samples read 2.85 %. The first plot gives every DAC step at the
+Of the 2000 model parts 1989 trimmed and held every output within 3 %
+(trim yield 99.45 %). The other 11 were rejected by the production trim at
+the 15 to 16 carry, where the part's own step is wider than the acceptance
+allows (doc/design_notes.rst, note 64). The model's untrimmed sigma of
+3.15 % comes from every matched group that the samples move, listed in
+section 8, and the 20 simulated samples read 2.83 %; after trim the model
+gives 0.66 % and the samples 0.74 %. The last row's trimmed figures cover
+the 1989 parts that trimmed. The first plot gives every DAC step at the
 three corners, the second the simulated samples before and after trim, and
 the third the model's parts against the simulated samples. All three were
 drawn by ``python3 -m nanobias.plots`` from the run of section 4.
@@ -170,27 +194,39 @@ ton at k = 15.
 ======== ========== ================= ================= ================ =============
 corner   trim code  on-time error     2 us after change capacitor        sink on ton
 ======== ========== ================= ================= ================ =============
-tt       16         +0.08 to +0.44 %  -1.77 to +0.96 %  1.9996 pF        6.70 fF
-ss       25         +0.54 to +1.04 %  -1.09 to +2.34 %  2.2430 pF        7.48 fF
-ff       7          +0.87 to +1.07 %  -0.92 to +0.84 %  1.7690 pF        6.38 fF
+tt       16         +0.10 to +0.46 %  -0.89 to +0.89 %  1.9996 pF        6.68 fF
+ss       25         +0.61 to +1.08 %  -0.35 to +1.95 %  2.2430 pF        7.46 fF
+ff       7          +0.88 to +1.06 %  -0.08 to +1.32 %  1.7690 pF        6.39 fF
 ======== ========== ================= ================= ================ =============
 
-Over the 20 mismatch samples the on-times read -1.98 % to +1.50 %. The
-model, with the sink's matched groups of section 8, puts the worst on-time
-of its 2000 parts at +2.65 % and every part within 3 %. The sink's current
-at k = 15 changes by less than 0.05 % from 0.55 V down to 0.3 V on ton.
+Over the 20 mismatch samples the on-times read -1.52 % to +2.05 %, and
+2 us after a change of k -2.59 % to +2.48 %. The model, with the matched
+groups of section 8, puts the worst on-time of its 1989 trimmed parts at
+-2.88 %, every one within 3 % (on-time yield 99.45 % of the 2000, the
+same 11 parts being rejected by the trim). The sink's current at k = 15
+changes by less than 0.05 % from 0.55 V down to 0.3 V on ton (-0.026 % at
+tt, -0.041 % at ss and -0.032 % at ff).
+
+Under the ripple deck's 100 mV, 1 MHz supply ripple the sink's mean current
+at k = 15 into ton held at 0.55 V moves by +0.28 % at tt, +0.35 % at ss and
++0.22 % at ff, read 520 us after the ripple starts, about five time
+constants of the sink's gate line, and within 0.03 % of its reading 100 us
+earlier.
 
 The cosim bench runs nanobias_ctrl in Icarus, by d_cosim in ngspice, on the
 transistor-level macro. The register loads k = 3, an on-time runs at
 k = 3 while the ADC flags k = 12 four times, and the next on-time runs at
 k = 12 after the register has loaded it. At every corner the register read
 15, then 3 from 40.503 us, then 12 from 1552.503 us, never during a ramp,
-and the two on-times read +0.43 % and +0.10 % at tt, +1.03 % and +0.61 %
-at ss, and +1.05 % and +0.86 % at ff.
+and the two on-times read +0.46 % and +0.15 % at tt, +1.08 % and +0.67 %
+at ss, and +1.08 % and +0.94 % at ff.
 
-On-times right after a change of k depend on the rest level of the off
-legs' strings. At crossed corners and on one mismatch sample they miss 3 %
-(doc/design_notes.rst, note 57), which signoff/pending lists.
+On-times right after a change of k depend on the charge that the legs
+switched on exchange with the sink's gate line. The off legs' strings rest
+at levels read off a running copy of a leg string, which follows
+temperature, process and the part's own mismatch (doc/design_notes.rst,
+notes 58 and 59). At the four crossed corners of section 4 the on-times
+after a change of k read -2.26 % to +0.71 %.
 
 7. Temperature
 ==============
@@ -243,7 +279,7 @@ tc1 of the resistor         -2.47e-3/K   -2.62e-3/K   -2.32e-3/K
 PTAT share at 27 C          10.27 %      9.03 %       11.63 %
 drift, 27 C to 0 C          -0.40 %      -0.77 %      -0.09 %
 drift, 27 C to 70 C         -0.15 %      +0.56 %      -0.74 %
-mean DAC step               1.632 %      1.627 %      1.635 %
+mean DAC step               1.637 %      1.638 %      1.637 %
 supply sensitivity          +1.21 %/V    +1.38 %/V    +1.05 %/V
 flicker at 1 Hz             3.28 pA/rtHz 3.25 pA/rtHz 3.13 pA/rtHz
 white                       0.43 pA/rtHz 0.40 pA/rtHz 0.44 pA/rtHz
@@ -256,11 +292,16 @@ and 70 C at every corner. The weights are fitted at 0 C, 27 C and 70 C, and
 10 C, 40 C and 55 C are compared only. The mismatch sigma of each group is
 found by moving every device of the group by its own threshold sigma from
 the kit's mismatch coefficients (sw_mm_vth0 / sqrt(W L)) and dividing the
-change by the square root of the group's size. At tt the core's groups M1,
-M2, M3, MSC, the PTAT copy and the two loop mirrors give 2.51 % on the
-untrimmed current, each output leg 0.31 %, the sink's PMOS source 0.22 %,
-its NMOS reference 0.30 % and one sink unit 0.30 %. The resistors, the DAC
-units and the cascodes are not in the model's mismatch.
+change by the square root of the group's size; a resistor segment is moved
+by its own sigma in a copy of the resistor's body. At tt the groups shared
+by every output (the core's loops, their mirrors, the mirror's PMOS
+reference and the resistor segments of RP and RC) give 3.13 % on the
+untrimmed current, the DAC's 45 fixed units 0.48 % and each switched unit
+3.2 %, with their cascodes below 0.02 %, each output stack 0.31 %, the
+sink's PMOS source 0.22 %, its NMOS reference 0.30 % and its legs 0.21 % to
+0.30 %. The largest groups are the mirror's NMOS input MN1 (1.43 %) and the
+core's MSC (1.33 %), MP3 and MP4 (1.27 % and 1.25 %) and M3 (1.06 %); the
+resistor segments add 0.02 % (RP) and 0.10 % (RC).
 
 9. Code register
 ================

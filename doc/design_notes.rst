@@ -746,18 +746,18 @@ so that vp carried four times the reference's current at the same density.
 
 The fourth, a smaller change, halved the decoupling on vp (XCP from 1.3 pF
 to 0.65 pF) in the mirror of 2acdaea. With ff, high resistors and 70 C the
-sink's start-up after the 1 ms ramp went from 662 us to 644 us, the outputs
-still read 509 us to 522 us, and the ripple deck at ss_cold read within
-0.35 %. The outputs there settle to 14.7 nA at the untrimmed code, and the
-slow part lies with the core and vnr, not with vp's decoupling. It was not
-kept.
+sink's start-up after the 1 ms ramp went from 662 us to 644 us and the
+outputs' from 536 us to 522 us, while the outputs after the 10 us ramp went
+from 503 us to 509 us, and the ripple deck at ss_cold read within 0.35 %.
+The outputs there settle to 14.7 nA at the untrimmed code, and the slow
+part lies with the core and vnr, not with vp's decoupling. It was not kept.
 
 The mirror of 2acdaea stays, whose start-up holds at the locked corners.
-With the sink of note 58 the crossed start-up reads 662 us with ff, high
-resistors and 70 C (the sink after the 1 ms ramp; four of the six readings
-above 500 us) and 529 us with ss at 70 C (the sink after the 10 us ramp;
-the outputs 475 us), by signoff sim, one corner a run, outside CI. Both
-cases stand in signoff/pending.
+With the sink of note 58 the crossed start-up in CI's run of 36facc2 reads
+662 us with ff, high resistors and 70 C (the sink after the 1 ms ramp; the
+outputs 503 us to 536 us, the sink 453 us to 662 us, four of the six
+readings above 500 us) and 529 us with ss at 70 C (the sink after the 10 us
+ramp). Both cases stand in signoff/pending.
 
 68. On-times back to back moved the settled reading
 ===================================================

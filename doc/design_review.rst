@@ -249,7 +249,8 @@ T1 to T7.
 
 The review of the plan for crossed corners, the drawn mirror and sink,
 and the fuse-read path found five cases, U1 to U5. U4 belongs to the crossed
-corners and is covered now. The other four concern the fuse-read path, which
+corners; its cuts are in place, but the budget is not met yet, and
+signoff/pending lists it. The other four concern the fuse-read path, which
 is not built yet, and signoff/pending lists them.
 
 .. list-table::
@@ -295,9 +296,12 @@ is not built yet, and signoff/pending lists them.
      - serious
      - The on-time run keeps its 1 us step only while a ramp runs (design
        note 65), and the model bench reads each code and k from its own
-       start (note 62). Each addition was counted against these cuts.
-     - CI prints the CPU time of each configuration; the README names the
-       run.
+       start (note 62). On-times back to back and slower release ends were
+       tried and dropped (note 68).
+     - Open. CI's run of 36facc2 printed 10,194 s, 292 s and 1,702 s of
+       user time for nanobias.toml, nanobias_core.toml and
+       nanobias_crossed.toml, 203 CPU minutes against 150; the README
+       names the run, and signoff/pending lists the budget.
    * - U5
      - A read after every reset would untrim the part for up to 50 us.
      - minor

@@ -34,51 +34,74 @@ sky130_fd_sc_hd cells, which loads the ADC's code only between on-times.
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-b215a9f, on 8 cores. In every bench the core and trim DAC are the netlist
-extracted from the drawn layout (capacitance only), and the start-up, mirror
-and on-time sink are schematics with estimated wire loads, which signoff
-reports as "met on the schematic". The model's rows come from the Python
-model (nanobias/model.py), whose parameters the model bench takes from
-block runs in the same run. The rows are judged at typical (tt, 1.7 V,
-27 C), slow (ss, 1.5 V, 0 C, high resistors and capacitors) and fast (ff,
-1.9 V, 70 C, low resistors and capacitors), and the mismatch rows on 20
-fixed seeds at typical. The table is spec/table.md of `signoff run
-signoff/nanobias.toml` in that run, as signoff wrote it. Both
-configurations ended in SIGNOFF PASS.
+36facc2, on 8 cores of this machine, with an empty HOME. In every bench the
+core and trim DAC are the netlist extracted from the drawn layout
+(capacitance only), and the start-up, mirror and on-time sink are
+schematics with estimated wire loads, which signoff reports as "met on the
+schematic". The model's rows come from the Python model
+(nanobias/model.py), whose parameters the model bench takes from block runs
+in the same run. The rows are judged at typical (tt, 1.7 V, 27 C), slow
+(ss, 1.5 V, 0 C, high resistors and capacitors) and fast (ff, 1.9 V, 70 C,
+low resistors and capacitors), and the mismatch rows on 20 fixed seeds at
+typical. The table is spec/table.md of `signoff run signoff/nanobias.toml`
+in that run, as signoff wrote it. nanobias.toml and nanobias_core.toml
+ended in SIGNOFF PASS, and nanobias_crossed.toml in SIGNOFF OPEN, because
+its start-up row, which signoff/pending lists, missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | each output after trim, from 0.2 V to VDD - 0.9 V | at least -3, at most 3 | -0.197 | % | tt | -0.197 | -0.196 | met on the schematic |
 | each output after the corner's own trim, 27 C and 1.7 V | at least -3, at most 3 | 0.485 | % | ss_cold temp=27 vdd=1.7 | -0.327 | 0.485 | met on the schematic |
-| each output after the sample's own trim, typical | at least -3, at most 3 | -1.859 | % | tt sample 1 | -1.859 | 1.351 | met on the schematic |
+| each output after the sample's own trim, typical | at least -3, at most 3 | -1.888 | % | tt sample 6 | -1.888 | 1.149 | met on the schematic |
 | each output from 0 to 70 C against its 27 C value, after trim | at least -20, at most 30 | -0.781 | % | ff_hot | -0.781 | 0.494 | met on the schematic |
 | each output from 1.5 to 1.9 V | at least -1, at most 1 | 0.58559 | % | ss_cold | 0.429 | 0.58559 | met on the schematic |
-| mean shift of each output under 100 mV, 1 MHz supply ripple through 10 Ohm | at least -2, at most 2 | -0.35829 | % | ss_cold | -0.35829 | -0.027611 | met on the schematic |
-| each output within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 438.12 | us | ff_hot | 139.58 | 438.12 | met on the schematic |
+| mean shift of each output under 100 mV, 1 MHz supply ripple through 10 Ohm | at least -2, at most 2 | 0.34749 | % | ss_cold | -0.28475 | 0.34749 | met on the schematic |
+| each output within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 440.9 | us | ff_hot | 139 | 440.9 | met on the schematic |
 | code 0 below the mid-code current | at least 25 | 25.59 | % | tt | 25.59 | 25.604 | met on the schematic |
 | code 31 above the mid-code current | at least 25 | 25.585 | % | ss_cold | 25.585 | 25.605 | met on the schematic |
 | each code step, as a share of the mid-code current | at most 1.7 | 1.6785 | % | ss_cold | 1.6388 | 1.6785 | met on the schematic |
-| on-time at codes 1 to 15 against C dV / (k 10 nA), 2 pF from 0.8 V to 0.3 V, after trim | at least -3, at most 3 | 1.07 | % | ff_hot | 0.075 | 1.07 | met on the schematic |
-| decrease of the on-time from each code to the next | at least 0 | 6.609 | % | ff_hot | 6.609 | 49.947 | met on the schematic |
-| supply current less the delivered outputs, start-up included | at most 120 | 96.841 | nA | tt | 96.841 | 96.841 | met on the schematic |
+| on-time at codes 1 to 15 against C dV / (k 10 nA), 2 pF from 0.8 V to 0.3 V, after trim | at least -3, at most 3 | 1.077 | % | ss_cold | 0.098 | 1.077 | met on the schematic |
+| decrease of the on-time from each code to the next | at least 0 | 6.621 | % | ss_cold | 6.621 | 49.956 | met on the schematic |
+| supply current less the delivered outputs, start-up included | at most 120 | 104.24 | nA | tt | 104.24 | 104.24 | met on the schematic |
 | gain margin of the core's self-bias loop, the peak loop gain below unity | at least 6 | 9.2025 | dB | ss_cold | 9.2025 | 17.243 | met on the schematic |
 | model against the extracted output current over 0 to 70 C | at least -1, at most 1 | -0.042 | % | ff_hot | -0.042 | 0.019 | met on the schematic |
-| parts within 3 % after trim, 2000 mismatch samples | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic (stretch) |
+| parts within 3 % after trim, 2000 mismatch samples | at least 99 | 99.45 | % | tt | 99.45 | 99.45 | met on the schematic (stretch) |
 | integrated output noise from 1 Hz to 10 kHz, rms | at most 1 | 0.10906 | % | ss_cold | 0.10766 | 0.10906 | met on the schematic (stretch) |
 | self-checking bench of nanobias_ctrl against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 74.786 | ns | tt | 74.786 | 74.786 | met |
 | worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.1048 | ns | tt | 0.1048 | 0.1048 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| on-time at codes 1 to 15 after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | -1.983 | % | tt sample 3 | -1.983 | 1.502 | met on the schematic |
-| on-time after trim with k from the code register by d_cosim, before and after an ADC code flagged during a ramp | at least -3, at most 3 | 1.051 | % | ff_hot | 0.096 | 1.051 | met on the schematic |
-| on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | 2.336 | % | ss_cold | -1.769 | 2.336 | met on the schematic |
+| on-time at codes 1 to 15 after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | 2.051 | % | tt sample 6 | -1.522 | 2.051 | met on the schematic |
+| on-time after trim with k from the code register by d_cosim, before and after an ADC code flagged during a ramp | at least -3, at most 3 | 1.078 | % | ss_cold | 0.153 | 1.078 | met on the schematic |
+| on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | 1.952 | % | ss_cold | -0.89 | 1.952 | met on the schematic |
+| on-time at codes 1 to 15 starting 2 us after a change of k, after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | -2.592 | % | tt sample 8 | -2.592 | 2.482 | met on the schematic |
 
-The last three rows are the project's own. The on-time row is judged on
+The last four rows are the project's own. The on-time row is judged on
 ramps that start 400 us after a change of k, and ontime_k_step on ramps that
-start 2 us after it. The cosim row runs the code register in Icarus by
-d_cosim on the transistor-level macro: an ADC code flagged during an
-on-time is loaded only after it, and both on-times meet 3 % at every corner.
+start 2 us after it, at the corners and on the 20 samples. The cosim row
+runs the code register in Icarus by d_cosim on the transistor-level macro:
+an ADC code flagged during an on-time is loaded only after it, and both
+on-times meet 3 % at every corner. The ripple row also judges the sink at
+k = 15 into a held ton, read 520 us after the ripple starts, five of its
+gate line's time constants: it moves by +0.28 % at tt, +0.35 % at ss and
++0.22 % at ff.
+
+The crossed configuration, `signoff run signoff/nanobias_crossed.toml`,
+runs the startup deck and the on-times right after a change of k at four
+corners that cross the locked ones (ss and ff at 70 C with high resistors,
+fs at 1.9 V and 70 C, sf at 1.5 V and 0 C). Its table from the same run:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| each output and the sink within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 661.62 | us | ff_hires | 303 | 661.62 | missed on the schematic |
+| on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | -2.258 | % | fs_hot | -2.258 | 0.709 | met on the schematic |
+
+The on-times after a change of k hold at all four. The start-up misses
+500 us with ff and high resistors (662 us for the sink after the 1 ms ramp)
+and with ss at 70 C (529 us for the sink after the 10 us ramp); design
+notes 66 and 67 give the cause and four attempts, and signoff/pending lists
+the row.
 
 The drawn core's own configuration, `signoff run signoff/nanobias_core.toml`,
 passes Magic's and KLayout's DRC with no error and netgen's LVS, and its row
@@ -93,21 +116,20 @@ it (doc/design_review.rst, T5).
 The untrimmed mid-code replica sits 1.0 % low at typical, 13.2 % low at the
 slow corner and 16.0 % high at the fast corner (at 27 C and 1.7 V), where
 the trim picks codes 16, 25 and 7. Over the 20 mismatch samples its sigma is
-2.85 %, and after trim the outputs spread by 0.77 %; the model's 2000 parts
-give 2.56 % and 0.66 % and all trim within 3 % (doc/datasheet.rst,
-section 5). Six corners that cross the locked ones were run once outside CI
-(doc/design_notes.rst, notes 32 and 57): every trim, DAC step and settled
-on-time held, the start-up missed 500 us at two of them, and the on-times
-right after a change of k missed 3 % at three.
+2.83 %, and after trim the outputs spread by 0.74 %. The model, with every
+matched group that the samples move (the core's loops, the DAC's units and
+cascodes, the resistor segments, the output stacks and the sink), gives
+3.15 % and 0.66 % over 2000 parts, of which 1989 trim within 3 %
+(doc/datasheet.rst, section 5).
 
-A second run of `.ci/run` on a clean clone of commit 2b4f55c, which adds
-only documents, gave the same table. Its sign-off of nanobias.toml took
-1298 s of wall time and 7538 s of user CPU time, and nanobias_core.toml
-74 s and 202 s, so 129 CPU minutes in all against a budget of 150 for the
-whole sign-off. The run of b215a9f read 156 CPU minutes, because two
-further simulations shared the 8 cores during it. The ontime bench is the
-largest share, 23 runs that each spend most of their time in the on-time
-transient with its 1 us step limit. signoff/pending lists every figure not
+The three sign-off runs took 1472 s of wall time and 10,194 s of user CPU
+time (nanobias.toml), 106 s and 292 s (nanobias_core.toml) and 691 s and
+1702 s (nanobias_crossed.toml): 12,188 s, or 203 CPU minutes, against the
+budget of 150 for the whole sign-off. The budget is not met, and
+signoff/pending lists it. The ontime bench is the largest share (23 runs of
+about 165 s), then the ripple deck (three runs of about 450 s), the model
+bench, the trim bench and the startup deck; the crossed configuration's two
+start-up runs took about 600 s each. signoff/pending lists every figure not
 yet met.
 
 ## 2 Set-up
@@ -139,8 +161,9 @@ dac, loop, noise) run the kit's model as it is.
 The trim, drift and core benches, and the trim inside the ontime bench,
 start the part from its operating point at full supply with a 2.5 us step
 limit, and power it up where that point fails or leaves an output off. The
-on-time run itself powers the part up and keeps a 1 us step limit
-(doc/design_notes.rst, notes 47 and 48).
+on-time run itself powers the part up with a 10 us step limit, which a
+pacing source in the fixture holds near 1 us while a ramp runs
+(doc/design_notes.rst, notes 47, 48 and 65).
 
 ## 3 Files
 
