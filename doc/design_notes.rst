@@ -773,4 +773,9 @@ iterations and the settled on-times moved by up to -0.18 %. vnr settles
 with a time constant near 100 us (note 61), so the settled on-time needs
 its wait, and the run keeps 400 us. A slower end of each release, which
 closes the precharge path, cost more than the 2 ns edge: 28,107 iterations
-at 200 ns and 33,830 at 1 us (libngspice's rusage, tt, outside CI).
+at 200 ns and 33,830 at 1 us. Changing k at the instant the precharge path
+closes after the settled on-time, instead of 2 us later, merged two groups
+of short steps and took 23,971 iterations, 5 % fewer, but it moved the
+on-times right after the change by up to +2.76 %, because the legs then
+switch while ton is still near vss; the settled ones moved by 0.02 % at
+most. It was dropped too (libngspice's rusage, tt, outside CI).

@@ -296,8 +296,9 @@ is not built yet, and signoff/pending lists them.
      - serious
      - The on-time run keeps its 1 us step only while a ramp runs (design
        note 65), and the model bench reads each code and k from its own
-       start (note 62). On-times back to back and slower release ends were
-       tried and dropped (note 68).
+       start (note 62). On-times back to back, slower release ends and a
+       change of k merged with the recharge were tried and dropped
+       (note 68).
      - Open. CI's run of 36facc2 printed 10,194 s, 292 s and 1,702 s of
        user time for nanobias.toml, nanobias_core.toml and
        nanobias_crossed.toml, 203 CPU minutes against 150; the README
