@@ -301,8 +301,9 @@ is not built yet, and signoff/pending lists them.
        (note 68).
      - Open. CI's run of 36facc2 printed 10,194 s, 292 s and 1,702 s of
        user time for nanobias.toml, nanobias_core.toml and
-       nanobias_crossed.toml, 203 CPU minutes against 150; the README
-       names the run, and signoff/pending lists the budget.
+       nanobias_crossed.toml, 203 CPU minutes against 150, and a second
+       run of 18cebce 217; the README names both runs, and
+       signoff/pending lists the budget.
    * - U5
      - A read after every reset would untrim the part for up to 50 us.
      - minor

@@ -129,8 +129,12 @@ budget of 150 for the whole sign-off. The budget is not met, and
 signoff/pending lists it. The ontime bench is the largest share (23 runs of
 about 165 s), then the ripple deck (three runs of about 450 s), the model
 bench, the trim bench and the startup deck; the crossed configuration's two
-start-up runs took about 600 s each. signoff/pending lists every figure not
-yet met.
+start-up runs took about 600 s each. A second run of `.ci/run` on a clean
+clone of commit 18cebce, which adds only documents, gave the same tables in
+2357 s of wall time and 12,993 s of user time (217 CPU minutes), so the
+figure moves by about 7 % between runs on the same machine. The wall time,
+39 minutes on 8 cores, is also over the 30 minutes that the budget allows.
+signoff/pending lists every figure not yet met.
 
 ## 2 Set-up
 
