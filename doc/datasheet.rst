@@ -137,10 +137,14 @@ start-up, ramps of 10 us and 1 ms    529 us    500 us     ss, 70 C, 1.5 V      s
 on-time 2 us after a change of k     -2.26 %   +-3 %      fs, 70 C, 1.9 V      schematic
 ==================================== ========= ========== ==================== ==========
 
-The start-up misses its limit at both crossings, where the core and the
-sink's gate line settle slowly at the untrimmed code. signoff/pending lists
-it, and doc/design_notes.rst (notes 66 and 67) gives the cause and the four
-attempts made.
+The start-up misses its limit at both crossings in this run. The startup
+deck runs the resistor without its temperature coefficient, so at 70 C its
+resistors stand about 12 % high. With the coefficient restored (the same
+deck with the run-time copy of section 7, run outside CI) it reads 698 us
+with ff and high resistors, for the sink after the 1 ms ramp with the
+outputs at most 492 us, and 455 us with ss at 70 C. signoff/pending lists
+the row, and doc/design_notes.rst (notes 66, 67 and 69) gives the readings
+and the four attempts made.
 
 5. Offset and spread
 ====================

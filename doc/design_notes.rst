@@ -779,3 +779,28 @@ of short steps and took 23,971 iterations, 5 % fewer, but it moved the
 on-times right after the change by up to +2.76 %, because the legs then
 switch while ton is still near vss; the settled ones moved by 0.02 % at
 most. It was dropped too (libngspice's rusage, tt, outside CI).
+
+69. The crossed start-up was read without the resistor's coefficient
+====================================================================
+
+The startup deck is a plain deck and runs the kit's res_xhigh_po as
+ngspice reads it, without its temperature coefficient, so at 70 C its
+resistors stand about 12 % above their value with the coefficient, and the
+crossed start-up row judges that deck. The same deck with the run-time copy
+of nanobias/tempco.py included ahead of the kit's models (run by hand with
+ngspice on the build of b8ed659's CI run, outside CI) read:
+
+- ff, high resistors, 70 C: the outputs 435 us to 492 us, the sink 399 us
+  and 408 us in the runs from a 10 us ramp and from the supply already up,
+  and 698 us after the 1 ms ramp, against 503 us to 536 us and 662 us
+  without the coefficient (the outputs end at 16.8 nA against 14.7 nA);
+- ss at 70 C: the outputs 263 us to 437 us and the sink at most 455 us,
+  within 500 us, against 529 us without it;
+- ff_hot of the locked corners: at most 410 us, against 441 us without it.
+
+With the coefficient the core settles in time at both crossings, so note
+66's cause holds only for the deck without it. What misses is the sink
+after the 1 ms ramp with ff and high resistors, which points back at the
+boost. The row stays in signoff/pending with both readings, and it needs a
+start-up bench that restores the coefficient, as the command benches do.
+

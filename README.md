@@ -99,9 +99,13 @@ fs at 1.9 V and 70 C, sf at 1.5 V and 0 C). Its table from the same run:
 
 The on-times after a change of k hold at all four. The start-up misses
 500 us with ff and high resistors (662 us for the sink after the 1 ms ramp)
-and with ss at 70 C (529 us for the sink after the 10 us ramp); design
-notes 66 and 67 give the cause and four attempts, and signoff/pending lists
-the row.
+and with ss at 70 C (529 us for the sink after the 10 us ramp). The startup
+deck runs the resistor without its temperature coefficient, so at 70 C its
+resistors stand about 12 % high. The same deck with the coefficient
+restored, run outside CI, reads 698 us with ff and high resistors (the sink
+after the 1 ms ramp; the outputs at most 492 us) and 455 us with ss at
+70 C, and at most 410 us at ff_hot (design note 69). Design notes 66 and 67
+give the four attempts on the boost, and signoff/pending lists the row.
 
 The drawn core's own configuration, `signoff run signoff/nanobias_core.toml`,
 passes Magic's and KLayout's DRC with no error and netgen's LVS, and its row
