@@ -7,13 +7,15 @@ PYTHON  ?= python3
 TIME    ?= /usr/bin/time
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS     := build/gds/nanobias_core.gds
+MAGIC   := build/extracted/nanobias_core.spice
+MERGED  := build/extracted/nanobias_core.merged.spice
 
-.PHONY: all trim check test layout signoff gmid plots logic flow clean
+.PHONY: all trim check test layout extracted signoff gmid plots logic flow clean
 
 all: trim
 
 # whole circuit through the production trim at typical
-trim:
+trim: $(MERGED)
 	signoff sim signoff/nanobias.toml trim --corner tt --samples 0
 	@cat build/signoff/nanobias.sim.trim/spec/trim/tt/command.log
 
@@ -28,8 +30,18 @@ layout: $(GDS)
 $(GDS): layout/nanobias_core.py
 	$(PYTHON) layout/nanobias_core.py $@
 
+# Magic's netlist of the drawn core, and the copy with its parallel units
+# merged and its shorted dummies left out that the macro's benches simulate
+extracted: $(MERGED)
+
+$(MAGIC): $(GDS) ip/nanobias_core.spice
+	signoff extract signoff/nanobias_core.toml nanobias_core
+
+$(MERGED): $(MAGIC) nanobias/netlist.py
+	$(PYTHON) -m nanobias.netlist $(MAGIC) $@
+
 # every configuration, whole, with its wall and CPU time; SIGNOFF FAIL stops the build
-signoff: $(GDS)
+signoff: $(GDS) $(MERGED)
 	@for config in $(CONFIGS); do \
 	    $(TIME) -f "time of signoff run $$config: %e s wall, %U s user, %S s system" \
 	        signoff run $$config || exit 1; \

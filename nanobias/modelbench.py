@@ -105,17 +105,19 @@ RESISTOR_CHAINS = {"RP": "r2", "RC": "va"}
 class Device:
     """One MOS instance of a leaf cell: its path below xdut, kit model and size in um."""
 
-    def __init__(self, path, name, width, length):
+    def __init__(self, path, name, width, length, mult=1.0):
         self.path = path
         self.name = name
         self.width = width
         self.length = length
+        self.mult = mult
 
     def vector(self):
         return f"@m.xdut.{self.path}.msky130_fd_pr__{self.name}[delvto]"
 
     def sigma(self, coefficients):
-        return coefficients[self.name] / math.sqrt(self.width * self.length)
+        """The threshold sigma of the line, which for m = mult = N is that of N units moving as their mean."""
+        return coefficients[self.name] / math.sqrt(self.width * self.length * self.mult)
 
 
 def mismatch_coefficients(pdk_root=None):
@@ -157,9 +159,17 @@ def device(instance, model_name, parameters, cell):
         width, length = float(parameters["w"]), float(parameters["l"])
     except (KeyError, ValueError):
         raise MeterError(f"{cell} instance {instance} has no width and length") from None
-    if parameters.get("m", "1") not in ("1", "1.0") or parameters.get("mult", "1") not in ("1", "1.0"):
-        raise MeterError(f"{cell} instance {instance} is a multiple, whose copies share one mismatch draw")
-    return Device(instance, model_name.removeprefix("sky130_fd_pr__"), width, length)
+    # A line of N merged units (nanobias/netlist.py) carries m = mult = N: its
+    # one draw has the sigma of the N units' mean. With m alone the N copies
+    # would share one unit's draw.
+    try:
+        multiple, mult = float(parameters.get("m", "1")), float(parameters.get("mult", "1"))
+    except ValueError:
+        raise MeterError(f"{cell} instance {instance} has a multiple that is not a number") from None
+    if multiple != mult or multiple < 1:
+        raise MeterError(f"{cell} instance {instance} has m = {multiple:g} and mult = {mult:g}, "
+                         f"so its copies do not draw the mismatch of their mean")
+    return Device(instance, model_name.removeprefix("sky130_fd_pr__"), width, length, mult)
 
 
 def named_group(netlist, names):
@@ -185,6 +195,21 @@ def core_group(netlist, gate, channel):
     if not found:
         raise MeterError(f"the core has no device with gate {gate} between {' and '.join(sorted(channel))}")
     return found
+
+
+def unit_count(devices):
+    """Units of a group, each merged line counting its multiple."""
+    return round(sum(item.mult for item in devices))
+
+
+def group_size(devices):
+    """The number of equal members whose moved sum a group's change stands for.
+
+    A line of N merged units moves by its own sigma, a unit's over sqrt(N),
+    so N units on one line count as one member and N unit lines as N. Lines
+    of unequal multiples count as (sum of sqrt(mult))^2 over their units.
+    """
+    return sum(math.sqrt(item.mult) for item in devices) ** 2 / unit_count(devices)
 
 
 def shifted(devices, coefficients):
@@ -369,7 +394,8 @@ def mismatch(bench, netlist, vdd, nominal, codes, chains):
     """One-sigma errors from runs with each matched group moved by its own sigma.
 
     Each device or segment of a group moves by its own sigma at once, and the
-    change is divided by the square root of the group's size. That is the
+    change is divided by the square root of the group's size (group_size,
+    which counts a line of merged units as one member). That is the
     group's sigma when its members weigh equally, as the units of a stack,
     an array or a resistor chain do. nominal holds the readings at code 16
     and k = 1, codes the replica at DAC_CODES, both from the same schedule.
@@ -383,25 +409,26 @@ def mismatch(bench, netlist, vdd, nominal, codes, chains):
     def share(change, reference, size):
         return abs(change / reference) / math.sqrt(size)
 
+
     # Output stacks and the sink's source together, each read on its own leg
     stacks = {output: named_group(netlist, names) for output, names in OUTPUT_STACKS.items()}
     source = named_group(netlist, SINK_GROUPS["sink_source"])
     values = moved([item for devices in stacks.values() for item in devices] + source)
-    outputs = {output: share(values[output] - nominal[output], nominal[output], len(devices))
+    outputs = {output: share(values[output] - nominal[output], nominal[output], group_size(devices))
                for output, devices in stacks.items()}
-    sink = {"sink_source": share(values[SINK] - nominal[SINK], nominal[SINK], len(source))}
+    sink = {"sink_source": share(values[SINK] - nominal[SINK], nominal[SINK], group_size(source))}
     reference = named_group(netlist, SINK_GROUPS["sink_reference"])
-    sink["sink_reference"] = share(moved(reference)[SINK] - nominal[SINK], nominal[SINK], len(reference))
+    sink["sink_reference"] = share(moved(reference)[SINK] - nominal[SINK], nominal[SINK], group_size(reference))
 
     # Sink legs, each read at k equal to its units
     legs = {units: named_group(netlist, names) for units, names in SINK_LEGS.items()}
     plain = {SINK_K: nominal[SINK]} | sink_legs(bench, vdd, [units for units in model.LEGS if units != SINK_K])
     shifted_legs = sink_legs(bench, vdd, model.LEGS,
                              shifted([item for devices in legs.values() for item in devices], coefficients))
-    sink["sink_legs"] = tuple(share(shifted_legs[units] - plain[units], plain[units], len(legs[units]))
+    sink["sink_legs"] = tuple(share(shifted_legs[units] - plain[units], plain[units], group_size(legs[units]))
                               for units in model.LEGS)
     for units, sigma in zip(model.LEGS, sink["sink_legs"]):
-        lines.append(f"# mismatch sink leg of {units}: {len(legs[units])} devices, {100 * sigma:.3f} % of its "
+        lines.append(f"# mismatch sink leg of {units}: {unit_count(legs[units])} devices, {100 * sigma:.3f} % of its "
                      f"{-1e9 * plain[units]:.4f} nA")
 
     # DAC units and cascodes, each group read at its own code
@@ -411,11 +438,11 @@ def mismatch(bench, netlist, vdd, nominal, codes, chains):
         currents = dac_codes(bench, vdd, MOVED_CODES,
                              shifted([item for devices in members.values() for item in devices], coefficients))
         base = currents[0] - codes[0]
-        dac[kind] = {"fixed": (len(members["fixed"]), share(base, codes[0], len(members["fixed"])))}
+        dac[kind] = {"fixed": (unit_count(members["fixed"]), share(base, codes[0], group_size(members["fixed"])))}
         for bit in range(model.BITS):
             code = 1 << bit
-            dac[kind][bit] = (len(members[bit]), share(currents[code] - codes[code] - base, codes[code] - codes[0],
-                                                       len(members[bit])))
+            dac[kind][bit] = (unit_count(members[bit]), share(currents[code] - codes[code] - base,
+                                                         codes[code] - codes[0], group_size(members[bit])))
     for group in DAC_UNITS:
         (units, unit), (cascodes, cascode) = dac["units"][group], dac["cascodes"][group]
         name = "fixed group" if group == "fixed" else f"bit {group}"
@@ -427,12 +454,12 @@ def mismatch(bench, netlist, vdd, nominal, codes, chains):
     shared = {}
     for name, (gate, channel) in CORE_GROUPS.items():
         devices = core_group(netlist, gate, channel)
-        shared[name] = share(moved(devices)["rep"] - nominal["rep"], nominal["rep"], len(devices))
-        lines.append(f"# mismatch {name}: {len(devices)} devices, {100 * shared[name]:.3f} % of the replica")
+        shared[name] = share(moved(devices)["rep"] - nominal["rep"], nominal["rep"], group_size(devices))
+        lines.append(f"# mismatch {name}: {unit_count(devices)} devices, {100 * shared[name]:.3f} % of the replica")
     for name, names in MIRROR_GROUPS.items():
         devices = named_group(netlist, names)
-        shared[name] = share(moved(devices)["rep"] - nominal["rep"], nominal["rep"], len(devices))
-        lines.append(f"# mismatch {name}: {len(devices)} devices, {100 * shared[name]:.3f} % of the replica")
+        shared[name] = share(moved(devices)["rep"] - nominal["rep"], nominal["rep"], group_size(devices))
+        lines.append(f"# mismatch {name}: {unit_count(devices)} devices, {100 * shared[name]:.3f} % of the replica")
     for name, chain in chains.items():
         parameter = chain_parameter(name)
         bench.session.command(f"alterparam {parameter}=1")
