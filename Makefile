@@ -15,7 +15,7 @@ MERGED  := build/extracted/nanobias_core.merged.spice
 all: trim
 
 # whole circuit through the production trim at typical
-trim: $(MERGED)
+trim:
 	signoff sim signoff/nanobias.toml trim --corner tt --samples 0
 	@cat build/signoff/nanobias.sim.trim/spec/trim/tt/command.log
 

@@ -804,3 +804,69 @@ after the 1 ms ramp with ff and high resistors, which points back at the
 boost. The row stays in signoff/pending with both readings, and it needs a
 start-up bench that restores the coefficient, as the command benches do.
 
+
+70. Parallel units of the extracted core merged for the benches
+================================================================
+
+Magic writes every finger of the drawn core as a device of its own, 403 MOS
+in all, of which 128 are dummies with all four terminals on one rail and
+214 are units in parallel with another of the same size (the DAC, its
+cascodes, the sum diode and the loop devices). Each sky130 MOS also brings
+three body nodes (rbodymod = 1). nanobias/netlist.py writes Magic's netlist
+again with each group of parallel units as one line with m = N and
+mult = N, and without the shorted dummies, 61 MOS lines in all. ngspice's m
+multiplies the current, and the kit's FET cells use mult only in their
+mismatch sigma, so the line carries the units' sum with the sigma of that
+sum. signoff's LVS matches this netlist with the schematic.
+
+The on-time run at tt (one process, libngspice's rusage, outside CI) took
+24,928 Newton iterations and 66 s against 25,245 and 191 s with Magic's
+netlist, and all 44 of its figures came out the same to 0.001 %. In 200
+copies at tt with mismatch, 16 parallel units spread by 0.400 %, their
+merged line by 0.430 % and one unit times 16 by 1.771 %.
+
+A mismatch sample draws one number for each merged line instead of one for
+each unit, and ngspice draws in netlist order, so every sample becomes a
+new draw, the mirror's and the sink's too. With the merged netlist,
+`signoff sim signoff/nanobias.toml ontime --corner tt` (outside CI)
+found sample 18 rejected by the trim at the carry (codes 15 and 16 read
+-1.00 % and +0.99 %, a step of 1.99 % against 1.68 % beside it, 0.01 %
+beyond the acceptance) and the on-time of sample 19 right after the change
+of k from 7 to 8 at -3.30 %, with its settled on-time at -2.17 % and its
+trim residual at +0.70 %. Both rows held on Magic's netlist, whose draws
+the earlier runs used, so the new draw shows how little margin they have.
+nanobias.toml therefore keeps Magic's netlist, and only
+nanobias_crossed.toml, which runs no mismatch sample and where the merge is
+exact, simulates the merged one.
+
+71. DAC units twice as wide, tried and dropped
+==============================================
+
+Note 64's rejections at the 15 to 16 carry come from the mismatch of the 31
+switched units, and a set of 20 samples meets one about one time in ten.
+Every unit of the DAC and of the sum diode was drawn at W = 4 um, L = 8 um
+(32 um2, threshold sigma 1/sqrt(2) of the old) with the core's outline
+unchanged, and the merged netlist of note 70 then trimmed all 20 samples at
+tt (worst output after trim +2.01 %) and put sample 19's after-change
+on-time at -2.99 %, 0.01 % inside the limit. The extra 4 pF on vps cost the
+start-up, though. CI's run of 5a3d175 read 505 us at ss_cold on the startup
+deck (the sink, the outputs 479 us) against 500 us, and the start-up bench
+of note 72 read 551 us there against 462 us with the drawn units of W =
+2 um. Doubling the vps injector XMK5 of the start-up cell moved it by less
+than 1 us. In the same run the line deck's 1.9 V power-up at ss_cold fell
+into the resistor's false state 33 us after the ramp (r2 from +0.073 V to
+-0.86 V in one 22 ns step, va to 85 V), which no other run had shown. The
+units went back to W = 2 um.
+
+72. The start-up bench restores the resistor's coefficient
+==========================================================
+
+The start-up is now a command bench, nanobias/startup.py, on
+benches/startup_fixture.sp (the circuit of the old startup deck) with the
+run-time copy of nanobias/tempco.py ahead of the kit's models. It runs the
+deck's three cases (10 us ramp, 1 ms ramp, supply up with the decapped
+gates at their rails) and reads each output and the sink as the deck did:
+within 2 % of its mean over the last 100 us, counted from the supply's
+crossing of 1.5 V. Run outside CI, it read 462 us at ss_cold against 441 us
+or less on the deck, and 412 us at ff_hot against 441 us, both within
+500 us.

@@ -125,84 +125,84 @@ XMSDC_24 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    a
 XMSDC_25 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMSDC_26 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMSDC_27 vps    vcp     psc    vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMSD0    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; diode unit, 28 x 0.167 nA
-XMSD1    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD2    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD3    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD4    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD5    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD6    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD7    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD8    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD9    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD10   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD11   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD12   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD13   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD14   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD15   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD16   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD17   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD18   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD19   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD20   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD21   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD22   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD23   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD24   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD25   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD26   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMSD27   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMSD0    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; diode unit, 28 x 0.167 nA
+XMSD1    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD2    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD3    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD4    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD5    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD6    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD7    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD8    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD9    psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD10   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD11   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD12   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD13   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD14   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD15   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD16   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD17   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD18   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD19   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD20   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD21   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD22   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD23   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD24   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD25   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD26   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMSD27   psc    vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 *------------------------------------------------------------------------------
 * Trim DAC, itrim = Iu (45 + code)
 *------------------------------------------------------------------------------
 * Fixed part, 45 units
-XMF0     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; unit cell, 32 um2 for 1.9 % sigma, 0.10 of a step at the carry
-XMF1     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF2     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF3     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF4     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF5     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF6     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF7     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF8     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF9     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF10    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF11    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF12    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF13    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF14    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF15    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF16    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF17    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF18    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF19    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF20    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF21    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF22    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF23    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF24    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF25    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF26    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF27    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF28    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF29    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF30    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF31    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF32    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF33    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF34    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF35    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF36    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF37    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF38    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF39    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF40    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF41    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF42    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF43    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMF44    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMF0     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; unit cell, 16 um2 for 2.7 % sigma, 0.15 of a step at the carry
+XMF1     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF2     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF3     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF4     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF5     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF6     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF7     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF8     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF9     gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF10    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF11    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF12    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF13    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF14    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF15    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF16    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF17    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF18    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF19    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF20    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF21    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF22    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF23    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF24    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF25    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF26    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF27    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF28    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF29    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF30    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF31    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF32    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF33    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF34    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF35    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF36    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF37    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF38    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF39    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF40    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF41    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF42    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF43    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMF44    gf     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMFC_0   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58   ; one cascode unit per DAC unit
 XMFC_1   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMFC_2   itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -250,7 +250,7 @@ XMFC_43  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    a
 XMFC_44  itrim  vcp     gf     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * Bit 0, 1 unit
-XMD0_0   g0     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMD0_0   g0     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMDC0_0  h0     vcp     g0     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMT0     h0     trim0   itrim  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to itrim
 XMX0     h0     trimb0  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to vss
@@ -258,8 +258,8 @@ XMIP0    trimb0 trim0   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  a
 XMIN0    trimb0 trim0   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * Bit 1, 2 units
-XMD1_0   g1     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD1_1   g1     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMD1_0   g1     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD1_1   g1     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMDC1_0  h1     vcp     g1     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMDC1_1  h1     vcp     g1     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMT1     h1     trim1   itrim  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; steer to itrim
@@ -268,10 +268,10 @@ XMIP1    trimb1 trim1   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  a
 XMIN1    trimb1 trim1   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * Bit 2, 4 units
-XMD2_0   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD2_1   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD2_2   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD2_3   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMD2_0   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD2_1   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD2_2   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD2_3   g2     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMDC2_0  h2     vcp     g2     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMDC2_1  h2     vcp     g2     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMDC2_2  h2     vcp     g2     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -282,14 +282,14 @@ XMIP2    trimb2 trim2   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  a
 XMIN2    trimb2 trim2   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * Bit 3, 8 units
-XMD3_0   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD3_1   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD3_2   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD3_3   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD3_4   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD3_5   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD3_6   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD3_7   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMD3_0   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD3_1   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD3_2   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD3_3   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD3_4   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD3_5   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD3_6   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD3_7   g3     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMDC3_0  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMDC3_1  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMDC3_2  h3     vcp     g3     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -304,22 +304,22 @@ XMIP3    trimb3 trim3   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  a
 XMIN3    trimb3 trim3   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * Bit 4, 16 units
-XMD4_0   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_1   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_2   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_3   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_4   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_5   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_6   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_7   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_8   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_9   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_10  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_11  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_12  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_13  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_14  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMD4_15  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMD4_0   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_1   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_2   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_3   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_4   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_5   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_6   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_7   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_8   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_9   g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_10  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_11  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_12  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_13  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_14  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD4_15  g4     vps     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMDC4_0  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMDC4_1  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMDC4_2  h4     vcp     g4     vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -346,7 +346,7 @@ XMIN4    trimb4 trim4   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  a
 *------------------------------------------------------------------------------
 XCPP vpp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, coupling 30 over the gate's drain side
 XCPC vpc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; same as vpp
-XCPS vps vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; beside about 8 pF of DAC gate
+XCPS vps vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; beside about 4 pF of DAC gate
 XCN1 vn1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCCT vctat vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, dominant pole of the M3, M4 local loop
 

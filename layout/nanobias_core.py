@@ -141,9 +141,9 @@ NSUM_ROW = "33cpb4"
 
 # DAC and sum diode units, each with its own cascode
 def dac_unit(drain, cascode_drain):
-    return [pmos(4, 8, drain, "vps", "vdd"), pmos(0.5, 2, cascode_drain, "vcp", drain)]
+    return [pmos(2, 8, drain, "vps", "vdd"), pmos(0.5, 2, cascode_drain, "vcp", drain)]
 
-DAC = {"d": [pmos(4, 8, "vdd", "vdd", "vdd"), pmos(0.5, 2, "vdd", "vdd", "vdd")],
+DAC = {"d": [pmos(2, 8, "vdd", "vdd", "vdd"), pmos(0.5, 2, "vdd", "vdd", "vdd")],
        "s": dac_unit("psc", "vps"),                          # XMSD, XMSDC
        "f": dac_unit("gf", "itrim"),                         # XMF, XMFC
        **{str(k): dac_unit(f"g{k}", f"h{k}") for k in range(5)}}

@@ -1,10 +1,12 @@
-* startup.sp - nanobias settling after power-up
+* startup_fixture.sp - supply ramp, comparator loads and sink around nanobias
 *------------------------------------------------------------------------------
-* startup.sp
-* Output settling after supply ramps and from rails
+* startup_fixture.sp
+* Supply ramp and loads for the start-up bench
 *------------------------------------------------------------------------------
+* The start-up bench (nanobias/startup.py) includes this file after the
+* models, the leaf cells and the top level, and sets ramp and preset with
+* alterparam before each run.
 
-.include $ROOT/ip/nanobias.spice
 .option method=gear noinit
 
 *------------------------------------------------------------------------------
@@ -64,92 +66,3 @@ XLr      dr  dr  0  0  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 *------------------------------------------------------------------------------
 Vhold    hold      0       0.55
 Vm4      hold      ton     0
-
-.control
-set num_threads=1
-foreach case 1 2 3
-  if $case = 1
-    alterparam ramp = 10u
-    alterparam preset = 0
-    set stop = 2.5m
-    set label = "10 us ramp"
-  end
-  if $case = 2
-    alterparam ramp = 1m
-    alterparam preset = 0
-    set stop = 3.5m
-    set label = "1 ms ramp"
-  end
-  if $case = 3
-    alterparam ramp = 10u
-    alterparam preset = 1
-    set stop = 2.5m
-    set label = "supply up, decapped gates at their rails"
-  end
-  reset
-  save i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) v(supply) v(x1.xcore.r2)
-  tran 1u $stop 0 2u
-
-  let last = length(time) - 1
-  let ok = 0
-  if time[last] ge $stop - 1u
-    let ok = 1
-  end
-  if ok = 0
-    echo "ERROR transient $case stopped early"
-    quit 1
-  end
-  let core = v(x1.xcore.r2)[last]
-  echo "# run $case ends with $&core V across RP"
-  let ok = 0
-  if v(x1.xcore.r2)[last] > 1m
-    let ok = 1
-  end
-  if ok = 0
-    echo "ERROR the PTAT loop is off at the end of run $case"
-    quit 1
-  end
-
-  * supply reaches 1.5 V, final value over the last 100 us
-  let above = v(supply) ge 1.5 - 1m
-  let crossing = time[length(time) - length(time) * mean(above)]
-  let first = length(time) * mean(time lt time[last] - 100u)
-  let span = time[last] - time[first]
-  let index = vector(length(time))
-  let crossing_us = 1e6 * crossing
-  echo "# run $case, $label, supply at 1.5 V from $&crossing_us us"
-
-  * ammeter 4 is the sink at k = 15 into the held on-time node
-  foreach out 0 1 2 3 4
-    set name = "out$out"
-    if $out = 4
-      set name = "sink"
-    end
-    let charge = integ(i(vm{$out}))
-    let final = (charge[last] - charge[first]) / span
-    let ok = 0
-    if final > 1n
-      let ok = 1
-    end
-    if ok = 0
-      echo "ERROR $name carries no current"
-      quit 1
-    end
-    let outside = abs(i(vm{$out}) - final) gt 0.02 * final
-    let leave = vecmax(outside * index)
-    if leave ge last
-      echo "# run $case $name has not settled by the end, settle_us is a lower bound"
-      let leave = last - 1
-    end
-    let settle = 1e6 * (time[leave + 1] - crossing)
-    if settle < 0
-      let settle = 0
-    end
-    let final_na = 1e9 * final
-    echo "# run $case $name final $&final_na nA"
-    echo "settle_us = $&settle"
-  end
-end
-.endc
-
-.end

@@ -149,22 +149,33 @@ Python 3 with numpy, scipy, matplotlib, gdstk and pytest, and `signoff`, the
 project's sign-off command. Only a run of `signoff run` whose last line is
 `SIGNOFF PASS` is signed off.
 
-    make          # whole circuit through the production trim at typical, each output printed
-    make check    # pytest, the layout, then signoff run on every configuration in signoff/
-    make layout   # build/gds/nanobias_core.gds from layout/nanobias_core.py
-    make plots    # datasheet plots from the last sign-off run and the built layout
-    make logic    # code register's testbench and reset test in Icarus
-    make flow     # stock OpenROAD flow of the code register, slack and violations
+    make            # whole circuit through the production trim at typical, each output printed
+    make check      # pytest, the layout, then signoff run on every configuration in signoff/
+    make layout     # build/gds/nanobias_core.gds from layout/nanobias_core.py
+    make extracted  # Magic's netlist of the core and its merged copy in build/extracted/
+    make plots      # datasheet plots from the last sign-off run and the built layout
+    make logic      # code register's testbench and reset test in Icarus
+    make flow       # stock OpenROAD flow of the code register, slack and violations
 
 `make check` is the test command that CI runs (`.ci/run`). It prints the wall
 and CPU time of each sign-off run and signoff/pending, and fails when
 signoff says FAIL. `make gmid` remakes the gm/ID tables in doc/gmid.csv.
 
-The trim, drift, ontime, cosim, model and core benches include a run-time copy of the
-kit's res_xhigh_po with its temperature coefficient folded into its
-expression (nanobias/tempco.py), because ngspice drops the coefficient of
-the kit's behavioural resistor. The plain decks (line, ripple, startup, iq,
-dac, loop, noise) run the kit's model as it is.
+The trim, drift, ontime, cosim, startup, model and core benches include a
+run-time copy of the kit's res_xhigh_po with its temperature coefficient
+folded into its expression (nanobias/tempco.py), because ngspice drops the
+coefficient of the kit's behavioural resistor. The plain decks (line,
+ripple, iq, dac, loop, noise) run the kit's model as it is.
+
+The crossed configuration simulates the drawn core from Magic's netlist
+with each group of parallel units written as one line (m = mult = N) and
+the shorted dummies left out (nanobias/netlist.py, `make extracted`), which
+gives the same figures at a third of the time. The kit's FET cells take mult
+into their mismatch sigma only, so a merged line carries its units' sum
+with the sigma of that sum, but every mismatch sample then becomes a new
+draw. nanobias.toml, whose mismatch rows are judged on 20 samples, and the
+core's own configuration keep Magic's netlist as it is (doc/design_notes.rst,
+note 70).
 
 The trim, drift and core benches, and the trim inside the ontime bench,
 start the part from its operating point at full supply with a 2.5 us step
