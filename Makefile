@@ -31,7 +31,7 @@ $(GDS): layout/nanobias_core.py
 	$(PYTHON) layout/nanobias_core.py $@
 
 # Magic's netlist of the drawn core, and the copy with its parallel units
-# merged and its shorted dummies left out that the macro's benches simulate
+# merged and its shorted dummies left out that the crossed corners simulate
 extracted: $(MERGED)
 
 $(MAGIC): $(GDS) ip/nanobias_core.spice

@@ -90,7 +90,7 @@ point fails or leaves an output off.
 ==================
 
 Every figure in this datasheet comes from the run of ``.ci/run`` on a clean
-clone of commit 36facc2, unless it says otherwise. In that run the core and
+clone of commit 4e91b66, unless it says otherwise. In that run the core and
 trim DAC are the netlist extracted from their layout, and the start-up,
 mirror and on-time sink are schematics with estimated wire loads. The
 corners are typical (tt, 1.7 V, 27 C), slow (ss, 1.5 V, 0 C, high resistors
@@ -107,7 +107,7 @@ trimmed output, 20 samples           -1.89 %   +-3 %      tt, sample 6         e
 drift after trim, 0 C to 70 C        -0.78 %   -20/+30 %  ff                   extracted
 line, 1.5 V to 1.9 V                 +0.59 %   1 %        ss                   extracted
 ripple, 100 mV at 1 MHz              +0.35 %   2 %        ss, the sink         extracted
-start-up, ramps of 10 us and 1 ms    441 us    500 us     ff                   schematic
+start-up, ramps of 10 us and 1 ms    462 us    500 us     ss                   schematic
 on-time, codes 1 to 15               +1.08 %   +-3 %      ss                   schematic
 on-time, 20 samples                  +2.05 %   +-3 %      tt, sample 6         schematic
 on-time 2 us after a change of k     +1.95 %   +-3 %      ss                   schematic
@@ -124,27 +124,26 @@ The DAC covers 25.59 % below and 25.59 % above the mid-code current, with
 steps of 1.64 % to 1.68 % (dac deck). Each row is judged by ``signoff run
 signoff/nanobias.toml``, and spec/table.md of the run lists them in full.
 
-The crossed configuration (``signoff run signoff/nanobias_crossed.toml``)
-runs the start-up and the on-times right after a change of k at four
-corners outside the locked three, in the same run. The table below gives
-its worst figures.
+The start-up is read with the resistor's temperature coefficient restored
+(section 7). The crossed configuration (``signoff run
+signoff/nanobias_crossed.toml``) runs the start-up and the on-times right
+after a change of k at four corners outside the locked three, in the same
+run, on the core's netlist with its parallel units merged, which reads the
+same as Magic's netlist where no mismatch sample runs. The table below
+gives its worst figures.
 
 ==================================== ========= ========== ==================== ==========
 characteristic                       worst     limit      where                source
 ==================================== ========= ========== ==================== ==========
-start-up, ramps of 10 us and 1 ms    662 us    500 us     ff, 70 C, high R     schematic
-start-up, ramps of 10 us and 1 ms    529 us    500 us     ss, 70 C, 1.5 V      schematic
+start-up, ramps of 10 us and 1 ms    559 us    500 us     ff, 70 C, high R     schematic
+start-up, ramps of 10 us and 1 ms    454 us    500 us     ss, 70 C, 1.5 V      schematic
 on-time 2 us after a change of k     -2.26 %   +-3 %      fs, 70 C, 1.9 V      schematic
 ==================================== ========= ========== ==================== ==========
 
-The start-up misses its limit at both crossings in this run. The startup
-deck runs the resistor without its temperature coefficient, so at 70 C its
-resistors stand about 12 % high. With the coefficient restored (the same
-deck with the run-time copy of section 7, run outside CI) it reads 698 us
-with ff and high resistors, for the sink after the 1 ms ramp with the
-outputs at most 492 us, and 455 us with ss at 70 C. signoff/pending lists
-the row, and doc/design_notes.rst (notes 66, 67 and 69) gives the readings
-and the four attempts made.
+The start-up misses its limit with ff and high resistors, for the sink
+after the 1 ms ramp, while the outputs settle in 495 us. signoff/pending
+lists the row, and doc/design_notes.rst (notes 66, 67, 69 and 72) gives the
+readings and the four attempts made.
 
 5. Offset and spread
 ====================

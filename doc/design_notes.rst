@@ -852,11 +852,12 @@ on-time at -2.99 %, 0.01 % inside the limit. The extra 4 pF on vps cost the
 start-up, though. CI's run of 5a3d175 read 505 us at ss_cold on the startup
 deck (the sink, the outputs 479 us) against 500 us, and the start-up bench
 of note 72 read 551 us there against 462 us with the drawn units of W =
-2 um. Doubling the vps injector XMK5 of the start-up cell moved it by less
-than 1 us. In the same run the line deck's 1.9 V power-up at ss_cold fell
-into the resistor's false state 33 us after the ramp (r2 from +0.073 V to
--0.86 V in one 22 ns step, va to 85 V), which no other run had shown. The
-units went back to W = 2 um.
+2 um (both outside CI). Doubling the vps injector XMK5 of the start-up cell
+moved it by less than 1 us. In the same CI run the line deck's 1.9 V
+power-up at ss_cold fell into the resistor's false state of note 60, which
+that deck had not shown before. Run again by hand, r2 went from +0.073 V
+to -0.86 V in one 22 ns step 33 us after the ramp, and va then rose to
+85 V. The units went back to W = 2 um.
 
 72. The start-up bench restores the resistor's coefficient
 ==========================================================
@@ -867,6 +868,15 @@ run-time copy of nanobias/tempco.py ahead of the kit's models. It runs the
 deck's three cases (10 us ramp, 1 ms ramp, supply up with the decapped
 gates at their rails) and reads each output and the sink as the deck did:
 within 2 % of its mean over the last 100 us, counted from the supply's
-crossing of 1.5 V. Run outside CI, it read 462 us at ss_cold against 441 us
-or less on the deck, and 412 us at ff_hot against 441 us, both within
-500 us.
+crossing of 1.5 V. In CI's run of 4e91b66 it read 462 us at ss_cold (the
+sink after the supply came up with the gates at their rails; the deck had
+read at most 441 us at every locked corner), 411 us at ff_hot and 396 us
+at tt. At the crossings it read 454 us with ss at 70 C, within 500 us, and
+559 us with ff, high resistors and 70 C, for the sink after the 1 ms ramp
+with the outputs at 495 us. Note 69's 698 us came from the deck with the
+copy included by hand, and the bench's reading stands in signoff/pending.
+Its three runs at the locked corners took 1,599 s in that run, from the
+first to the last file of their folders, against 306 s for the deck's in
+CI's run of 5a3d175, which simulated the merged core of note 70 at about a
+third of the cost. One power-up at tt took about 6.5 Newton iterations a
+time point (libngspice's rusage, outside CI).

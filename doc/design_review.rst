@@ -295,14 +295,16 @@ is not built yet, and signoff/pending lists them.
        full mismatch were added.
      - serious
      - The on-time run keeps its 1 us step only while a ramp runs (design
-       note 65), and the model bench reads each code and k from its own
-       start (note 62). On-times back to back, slower release ends and a
-       change of k merged with the recharge were tried and dropped
-       (note 68).
-     - Open. CI's run of 36facc2 printed 10,194 s, 292 s and 1,702 s of
+       note 65), the model bench reads each code and k from its own start
+       (note 62), and the crossed configuration simulates the core with its
+       parallel units merged (note 70). On-times back to back, slower
+       release ends and a change of k merged with the recharge (note 68),
+       the merged core in nanobias.toml (note 70) and wider DAC units
+       (note 71) were tried and dropped.
+     - Open. CI's run of 4e91b66 printed 16,277 s, 374 s and 1,173 s of
        user time for nanobias.toml, nanobias_core.toml and
-       nanobias_crossed.toml, 203 CPU minutes against 150, and a second
-       run of 18cebce 217; the README names both runs, and
+       nanobias_crossed.toml, 297 CPU minutes against 150 (CI's run of
+       36facc2 on another day 203); the README names both runs, and
        signoff/pending lists the budget.
    * - U5
      - A read after every reset would untrim the part for up to 50 us.

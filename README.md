@@ -34,7 +34,7 @@ sky130_fd_sc_hd cells, which loads the ADC's code only between on-times.
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-36facc2, on 8 cores of this machine, with an empty HOME. In every bench the
+4e91b66, on 8 cores of this machine, with an empty HOME. In every bench the
 core and trim DAC are the netlist extracted from the drawn layout
 (capacitance only), and the start-up, mirror and on-time sink are
 schematics with estimated wire loads, which signoff reports as "met on the
@@ -56,7 +56,7 @@ its start-up row, which signoff/pending lists, missed.
 | each output from 0 to 70 C against its 27 C value, after trim | at least -20, at most 30 | -0.781 | % | ff_hot | -0.781 | 0.494 | met on the schematic |
 | each output from 1.5 to 1.9 V | at least -1, at most 1 | 0.58559 | % | ss_cold | 0.429 | 0.58559 | met on the schematic |
 | mean shift of each output under 100 mV, 1 MHz supply ripple through 10 Ohm | at least -2, at most 2 | 0.34749 | % | ss_cold | -0.28475 | 0.34749 | met on the schematic |
-| each output within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 440.9 | us | ff_hot | 139 | 440.9 | met on the schematic |
+| each output within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 461.75 | us | ss_cold | 113 | 461.75 | met on the schematic |
 | code 0 below the mid-code current | at least 25 | 25.59 | % | tt | 25.59 | 25.604 | met on the schematic |
 | code 31 above the mid-code current | at least 25 | 25.585 | % | ss_cold | 25.585 | 25.605 | met on the schematic |
 | each code step, as a share of the mid-code current | at most 1.7 | 1.6785 | % | ss_cold | 1.6388 | 1.6785 | met on the schematic |
@@ -85,27 +85,26 @@ an ADC code flagged during an on-time is loaded only after it, and both
 on-times meet 3 % at every corner. The ripple row also judges the sink at
 k = 15 into a held ton, read 520 us after the ripple starts, five of its
 gate line's time constants: it moves by +0.28 % at tt, +0.35 % at ss and
-+0.22 % at ff.
++0.22 % at ff. The startup row comes from a command bench that restores
+the resistor's temperature coefficient, as the trim and on-time benches
+do; it reads 462 us at ss and 411 us at ff (design note 72).
 
 The crossed configuration, `signoff run signoff/nanobias_crossed.toml`,
-runs the startup deck and the on-times right after a change of k at four
+runs the start-up bench and the on-times right after a change of k at four
 corners that cross the locked ones (ss and ff at 70 C with high resistors,
-fs at 1.9 V and 70 C, sf at 1.5 V and 0 C). Its table from the same run:
+fs at 1.9 V and 70 C, sf at 1.5 V and 0 C), on the core's netlist with its
+parallel units merged (set-up, below). Its table from the same run:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| each output and the sink within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 661.62 | us | ff_hires | 303 | 661.62 | missed on the schematic |
+| each output and the sink within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 559.13 | us | ff_hires | 263 | 559.13 | missed on the schematic |
 | on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | -2.258 | % | fs_hot | -2.258 | 0.709 | met on the schematic |
 
-The on-times after a change of k hold at all four. The start-up misses
-500 us with ff and high resistors (662 us for the sink after the 1 ms ramp)
-and with ss at 70 C (529 us for the sink after the 10 us ramp). The startup
-deck runs the resistor without its temperature coefficient, so at 70 C its
-resistors stand about 12 % high. The same deck with the coefficient
-restored, run outside CI, reads 698 us with ff and high resistors (the sink
-after the 1 ms ramp; the outputs at most 492 us) and 455 us with ss at
-70 C, and at most 410 us at ff_hot (design note 69). Design notes 66 and 67
-give the four attempts on the boost, and signoff/pending lists the row.
+The on-times after a change of k hold at all four. With the resistor's
+coefficient restored, the start-up meets 500 us with ss at 70 C (454 us)
+and misses it with ff and high resistors only for the sink after the 1 ms
+ramp (559 us, the outputs 495 us). Design notes 66, 67 and 69 give the four
+attempts on the boost, and signoff/pending lists the row.
 
 The drawn core's own configuration, `signoff run signoff/nanobias_core.toml`,
 passes Magic's and KLayout's DRC with no error and netgen's LVS, and its row
@@ -126,19 +125,23 @@ cascodes, the resistor segments, the output stacks and the sink), gives
 3.15 % and 0.66 % over 2000 parts, of which 1989 trim within 3 %
 (doc/datasheet.rst, section 5).
 
-The three sign-off runs took 1472 s of wall time and 10,194 s of user CPU
-time (nanobias.toml), 106 s and 292 s (nanobias_core.toml) and 691 s and
-1702 s (nanobias_crossed.toml): 12,188 s, or 203 CPU minutes, against the
-budget of 150 for the whole sign-off. The budget is not met, and
-signoff/pending lists it. The ontime bench is the largest share (23 runs of
-about 165 s), then the ripple deck (three runs of about 450 s), the model
-bench, the trim bench and the startup deck; the crossed configuration's two
-start-up runs took about 600 s each. A second run of `.ci/run` on a clean
-clone of commit 18cebce, which adds only documents, gave the same tables in
-2357 s of wall time and 12,993 s of user time (217 CPU minutes), so the
-figure moves by about 7 % between runs on the same machine. The wall time,
-39 minutes on 8 cores, is also over the 30 minutes that the budget allows.
-signoff/pending lists every figure not yet met.
+The three sign-off runs took 2325 s of wall time and 16,277 s of user CPU
+time (nanobias.toml), 130 s and 374 s (nanobias_core.toml) and 424 s and
+1,173 s (nanobias_crossed.toml): 17,824 s, or 297 CPU minutes, against the
+budget of 150 for the whole sign-off, and 48 minutes of wall time against
+30. The budget is not met, and signoff/pending lists it. The ontime bench
+is the largest share: its 23 runs took 5,652 s from the first to the last
+file of their folders, against 3,787 s for the same runs in CI's run of
+36facc2 on another day (203 CPU minutes in all, with the startup deck in
+place of the start-up bench), so this machine's CPU time moves by half
+between days. The ripple deck, the model bench, the start-up bench and the
+trim bench follow. The core's netlist with its parallel units merged runs
+the on-time bench in a third of the time with the same figures at the
+corners (design note 70), but every mismatch sample becomes a new draw on
+it, and on that draw the trim rejected one sample and another's on-time
+right after a change of k missed 3 %. It is used only where no sample runs,
+and design notes 70 and 71 give both attempts. signoff/pending lists every
+figure not yet met.
 
 ## 2 Set-up
 
