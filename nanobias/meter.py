@@ -271,6 +271,25 @@ class Corner:
 #------------------------------------------------------------------------------
 # Bench on the fixture
 #------------------------------------------------------------------------------
+def write_deck(corner, name, files):
+    """The deck NAME.sp in the corner's folder: the restored resistor, then files in order."""
+    folder = Path(corner.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in files:
+        if not Path(path).is_file():
+            raise MeterError(f"{path} is missing")
+    # The restored resistor goes first, so that its fixed-width cells
+    # take the place of the kit's.
+    try:
+        restored = tempco.write(folder / "res_xhigh_po_tc.spice")
+    except tempco.TempcoError as error:
+        raise MeterError(f"no resistor copy with its temperature coefficient: {error}") from None
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name} bench at {corner.name}\n"
+                    + "".join(f".include {Path(path).resolve()}\n" for path in (restored, *files)) + ".end\n")
+    return deck
+
+
 class Run:
     """Waveforms of one transient."""
 
@@ -322,20 +341,7 @@ class Bench:
         self.settle = settle
         self.probes = tuple(probes)
         folder = Path(corner.folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        files = (corner.header, corner.netlist, *cells, Path(top), Path(fixture))
-        for path in files:
-            if not Path(path).is_file():
-                raise MeterError(f"{path} is missing")
-        # The restored resistor goes first, so that its fixed-width cells
-        # take the place of the kit's.
-        try:
-            restored = tempco.write(folder / "res_xhigh_po_tc.spice")
-        except tempco.TempcoError as error:
-            raise MeterError(f"no resistor copy with its temperature coefficient: {error}") from None
-        deck = folder / f"{name}.sp"
-        deck.write_text(f"* {name} bench at {corner.name}\n"
-                        + "".join(f".include {Path(path).resolve()}\n" for path in (restored, *files)) + ".end\n")
+        deck = write_deck(corner, name, (corner.header, corner.netlist, *cells, top, fixture))
         self.session = Ngspice(deck, folder / f"{name}.log")
         self.powered = None
 

@@ -409,7 +409,6 @@ def mismatch(bench, netlist, vdd, nominal, codes, chains):
     def share(change, reference, size):
         return abs(change / reference) / math.sqrt(size)
 
-
     # Output stacks and the sink's source together, each read on its own leg
     stacks = {output: named_group(netlist, names) for output, names in OUTPUT_STACKS.items()}
     source = named_group(netlist, SINK_GROUPS["sink_source"])

@@ -8,10 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from nanobias import tempco
 from nanobias.core import missing_cells
 from nanobias.kit import ROOT
-from nanobias.meter import SETTLE, TOP, MeterError, Ngspice, check_temperature
+from nanobias.meter import SETTLE, TOP, MeterError, Ngspice, check_temperature, write_deck
 from nanobias.trim import bench_command
 
 FIXTURE = ROOT / "benches" / "startup_fixture.sp"
@@ -85,20 +84,10 @@ def settle_time(time, current, crossing, band=BAND):
 #------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
-def deck(corner, folder, top=TOP):
+def deck(corner, top=TOP):
     """The start-up deck: restored resistor first, then the corner's models, the cells and the fixture."""
-    for path in (corner.header, corner.netlist, top, FIXTURE):
-        if not Path(path).is_file():
-            raise MeterError(f"{path} is missing")
-    try:
-        restored = tempco.write(folder / "res_xhigh_po_tc.spice")
-    except tempco.TempcoError as error:
-        raise MeterError(f"no resistor copy with its temperature coefficient: {error}") from None
-    files = (restored, corner.header, corner.netlist, *missing_cells(corner.netlist), top, FIXTURE)
-    path = folder / "startup.sp"
-    path.write_text(f"* startup bench at {corner.name}\n"
-                    + "".join(f".include {Path(file).resolve()}\n" for file in files) + ".end\n")
-    return path
+    files = (corner.header, corner.netlist, *missing_cells(corner.netlist), top, FIXTURE)
+    return write_deck(corner, "startup", files)
 
 
 def run_case(session, case, corner):
@@ -131,8 +120,7 @@ def run_case(session, case, corner):
 def startup_bench(corner, top=TOP, settle=SETTLE):
     """Settling of each output and of the sink at k = 15 after each power-up case, at the corner."""
     folder = Path(corner.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    session = Ngspice(deck(corner, folder, top), folder / "startup.log")
+    session = Ngspice(deck(corner, top), folder / "startup.log")
     lines = [f"# {corner}"]
     try:
         for case in CASES:
