@@ -30,6 +30,9 @@ boost at the reference's current density settles that line after power-up.
 Both loops have a zero-current state. The start-up kicks them, shorting
 their resistors while it does, and releases only when the CTAT current
 exceeds 0.125 of the PTAT current and the loops' cascode line conducts.
+A 50 fF capacitor from vctat to va makes va follow vctat down when the kick
+releases, so the CTAT loop lands at its operating point at every supply
+instead of falling back towards zero current.
 Decoupled gates are cap_mim_m3_1, resistors res_xhigh_po_0p35. The core and
 trim DAC are drawn as one block of 281 um x 263 um (section 10).
 

@@ -880,3 +880,74 @@ first to the last file of their folders, against 306 s for the deck's in
 CI's run of 5a3d175, which simulated the merged core of note 70 at about a
 third of the cost. One power-up at tt took about 6.5 Newton iterations a
 time point (libngspice's rusage, outside CI).
+
+73. The CTAT loop fell back after the kick at 1.9 V
+===================================================
+
+With ss transistors and high resistors at 1.9 V and 0 C, the start-up bench
+read 533 us after the 10 us ramp and 543 us with the supply up and the
+gates at their rails. While kicked, va is held at vss, vctat sits at vdd
+and vpc near vss. When the kick releases, M4 works in triode and va rises
+with vpc until M3 sinks what MP3 delivers, which is 0.65 V at 1.9 V against
+0.57 V at 1.7 V. M3 then empties the 0.2 pF on vctat within 2 us, M4 cuts
+off, and va can only fall through RC, about 0.05 V by 75 us. Meanwhile vpc
+drifts towards its zero-current level, so vctat recharges on about 1 nA, the
+loop runs again only after 200 us, and the sum loses its CTAT share long
+enough for out0 to dip to 13 nA at 250 us. The kick does not fire again,
+because its sense discharges run on less than a nanoampere.
+
+Runs of one power-up at 1.9 V and 0 C, with the core's extracted netlist
+edited by hand (outside CI), showed that the lift of vctat is not the cause:
+
+- an nfet follower as the vctat injector held vctat to 1.2 V during the
+  kick, but MP3 took it to vdd as soon as the kick released (535 us);
+- XMKC of l = 8, or stacks of 40 um and 80 um, left va high during the
+  kick, and the release crashed the same way (539 us and worse);
+- a kick-time clamp on vcp, and a kick-time diode clamp on vctat, changed
+  nothing or kept the kick from releasing at all;
+- releasing the CTAT loop 15 us to 60 us after the PTAT loop, with vcp back
+  near its level, still crashed vctat;
+- an ideal ramp of XMKC's gate at 10 mV/us landed the loop without a crash,
+  but the release took 190 us.
+
+A capacitor from vctat to va does it at the cause: when M3 pulls vctat down,
+va follows, M3 backs off before M4 cuts off, and the loop lands at its
+operating point within about 30 us at every supply. XCCT moved from vss to
+va (0.2 pF) read 453 us, but the loop bench's operating point at ss_cold then
+failed under signoff's compatibility mode with the resistor's false state
+of note 60, although the DC circuit is the same. 0.2 pF added beside XCCT
+read 453 us at 1.9 V but 483 us at ss_cold (462 us before), because vctat
+then also falls more slowly from above at 1.5 V. The least vctat after the
+release was 0.64 V with 5 um x 5 um, 0.46 V with 4 um, 0.19 V with 3 um and
+0.06 V with 2.5 um, where va again took about 100 us to come back. XCCA,
+5 um x 5 um (about 50 fF) beside XCCT, is kept. The
+loop bench reads its CTAT gain margin as 11.8 dB at tt, 18.5 dB at ss_cold
+and 10.8 dB at ff_hot, with the PTAT margin unchanged at 9.2 dB.
+
+The start-up bench at the 16 crossings of 1.5 V and 1.9 V with 0 C and 70 C,
+with tt, ss and high resistors, ff and low resistors, and ff and high
+resistors (signoff sim with a configuration outside the project, one corner
+a run, outside CI), read the worst of its 15 settling times, in us:
+
+=============== ======= ======= ======= ======= ======= ======= ======= =======
+transistors     tt      tt      ss, hi  ss, hi  ff, lo  ff, lo  ff, hi  ff, hi
+corner          0 C     70 C    0 C     70 C    0 C     70 C    0 C     70 C
+=============== ======= ======= ======= ======= ======= ======= ======= =======
+1.5 V, before   393.9   387.7   462.0   453.8   323.3   332.7   530.8   448.4
+1.5 V, XCCA     397.6   398.2   466.5   461.3   325.1   346.0   533.3   509.6
+1.9 V, before   463.7   504.9   543.4   504.7   454.8   412.1   586.4   559.1
+1.9 V, XCCA     454.3   452.0   511.5   504.7   395.4   410.5   586.6   558.8
+=============== ======= ======= ======= ======= ======= ======= ======= =======
+
+With ss at 1.9 V, the runs after the 10 us ramp and from the rails now read
+at most 449 us at 0 C and 443 us at 70 C. What still misses there is the
+sink after the 1 ms ramp (511.5 us and 504.7 us, the outputs 468 us and
+487 us), which XCCA does not touch: the supply goes on rising for 210 us
+after it crosses 1.5 V, vps lags it by about 10 mV on its capacitance to
+vss, the outputs end the ramp about 26 % high, and the sink follows its gate
+line's time constant of about 100 us. With ff and high resistors the sink
+misses at 1.5 V and 0 C, 1.9 V and 0 C and 1.9 V and 70 C as before, and at
+1.5 V and 70 C it now reads 510 us against 448 us. There the crash had
+lowered the core's current while the mirror's gate vp recovered from its
+kick, and vp's recovery sets the time at both. signoff/pending lists the
+crossed start-up row with these figures.

@@ -251,7 +251,8 @@ The review of the plan for crossed corners, the drawn mirror and sink,
 and the fuse-read path found five cases, U1 to U5. U4 belongs to the crossed
 corners; its cuts are in place, but the budget is not met yet, and
 signoff/pending lists it. The other four concern the fuse-read path, which
-is not built yet, and signoff/pending lists them.
+is not built yet, and signoff/pending lists them. The crossed start-up
+found U6.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +314,10 @@ is not built yet, and signoff/pending lists them.
        trim code passes through no flip-flop.
      - Pending: the logic bench's reset with a programmed word, once the
        fuse path is built.
+   * - U6
+     - At ss, high resistors, 1.9 V the CTAT loop fell back after the
+       kick (543 us).
+     - serious
+     - XCCA, 50 fF from vctat to va (note 73).
+     - crossed start-up at 1.9 V; the sink after the 1 ms ramp still
+       misses, pending.

@@ -349,5 +349,6 @@ XCPC vpc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; same as vpp
 XCPS vps vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; beside about 4 pF of DAC gate
 XCN1 vn1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCCT vctat vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, dominant pole of the M3, M4 local loop
+XCCA vctat va  sky130_fd_pr__cap_mim_m3_1 w=5  l=5  ; 50 fF across M4, so va falls with vctat when the kick releases
 
 .ends nanobias_core

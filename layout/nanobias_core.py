@@ -191,6 +191,7 @@ def core_rows(dac=DAC_ARRAY):
 MIMS = [
     ("vn1",   "vss", 15, 0,  "ptat"),
     ("vctat", "vss", 10, 2,  "ctat"),
+    ("vctat", "va",  5,  3,  "ctat"),
     ("vps",   "vdd", 20, 8,  "dac"),
     ("vpc",   "vdd", 20, 11, "mirror_ctat"),
     ("vpp",   "vdd", 20, 14, "mirror_ptat"),
