@@ -45,17 +45,17 @@ sky130_fd_sc_hd cells in the vdd domain (section 9).
 The macro's ports are listed in the table below. Digital inputs are static
 CMOS levels of the vdd domain.
 
-======== ========= ===========================================================
+======== ========= ====================================================================================
 port     direction function
-======== ========= ===========================================================
+======== ========= ====================================================================================
 vdd, vss supply    1.5 V to 1.9 V, shared with the converter's gate drivers
 out0..3  output    20 nA source each, from 0.2 V to VDD - 0.9 V
 rep      output    20 nA replica for the production trim, on while rep_en is high
 rep_en   input     replica enable, low in the application
 trim0..4 input     trim code, binary, trim4 is the MSB
-k0..3    input     on-time code from nanobias_ctrl
+k0..3    input     on-time code from nanobias_ctrl, stable for at least 2 us before an on-time starts
 ton      output    sink of k x 10 nA into the on-time capacitor, 0.3 V to VDD - 0.5 V
-======== ========= ===========================================================
+======== ========= ====================================================================================
 
 The code register's ports are listed in the next table. Every input is
 synchronous to the converter's clock except the reset.
@@ -101,27 +101,27 @@ and capacitors) and fast (ff, 1.9 V, 70 C, low resistors and capacitors),
 and the mismatch rows use 20 fixed seeds at typical. The table below gives
 the worst value of each row over those corners, and the source of each.
 
-==================================== ========= ========== ==================== ==========
-characteristic                       worst     limit      where                source
-==================================== ========= ========== ==================== ==========
-trimmed output, 0.2 V to VDD - 0.9 V -0.20 %   +-3 %      tt                   extracted
-trimmed output, own trim per corner  +0.49 %   +-3 %      ss, 27 C, 1.7 V      extracted
-trimmed output, 20 samples           -1.89 %   +-3 %      tt, sample 6         extracted
-drift after trim, 0 C to 70 C        -0.78 %   -20/+30 %  ff                   extracted
-line, 1.5 V to 1.9 V                 +0.59 %   1 %        ss                   extracted
-ripple, 100 mV at 1 MHz              +0.35 %   2 %        ss, the sink         extracted
-start-up, ramps of 10 us and 1 ms    462 us    500 us     ss                   schematic
-on-time, codes 1 to 15               +1.08 %   +-3 %      ss                   schematic
-on-time, 20 samples                  +2.05 %   +-3 %      tt, sample 6         schematic
-on-time 2 us after a change of k     +1.95 %   +-3 %      ss                   schematic
-the same, 20 samples                 -2.59 %   +-3 %      tt, sample 8         schematic
-on-time with the code register       +1.08 %   +-3 %      ss                   schematic
-quiescent current                    104.2 nA  120 nA     tt                   schematic
-gain margin of the self-bias loop    9.2 dB    6 dB       ss                   schematic
-model against the extracted current  -0.04 %   +-1 %      ff                   model
-trim yield, 2000 parts               99.45 %   99 %       tt                   model
-output noise, 1 Hz to 10 kHz         0.109 %   1 %        ss                   schematic
-==================================== ========= ========== ==================== ==========
+======================================== ========= ========== ==================== ==========
+characteristic                           worst     limit      where                source
+======================================== ========= ========== ==================== ==========
+trimmed output, 0.2 V to VDD - 0.9 V     -0.20 %   +-3 %      tt                   extracted
+trimmed output, own trim per corner      +0.49 %   +-3 %      ss, 27 C, 1.7 V      extracted
+trimmed output, 20 samples               -1.89 %   +-3 %      tt, sample 6         extracted
+drift after trim, 0 C to 70 C            -0.78 %   -20/+30 %  ff                   extracted
+line, 1.5 V to 1.9 V                     +0.59 %   1 %        ss                   extracted
+ripple, 100 mV at 1 MHz                  +0.35 %   2 %        ss, the sink         extracted
+start-up, ramps of 10 us and 1 ms        462 us    500 us     ss                   schematic
+on-time, codes 1 to 15                   +1.08 %   +-3 %      ss                   schematic
+on-time, 20 samples                      +2.05 %   +-3 %      tt, sample 6         schematic
+on-time 2 us after a change of k         +1.95 %   +-3 %      ss                   schematic
+the same, 20 samples                     -2.59 %   +-3 %      tt, sample 8         schematic
+on-time with the code register           +1.08 %   +-3 %      ss                   schematic
+quiescent current, without nanobias_ctrl 104.2 nA  120 nA     tt                   schematic
+gain margin of the self-bias loop        9.2 dB    6 dB       ss                   schematic
+model against the extracted current      -0.04 %   +-1 %      ff                   model
+trim yield, 2000 parts                   99.45 %   99 %       tt                   model
+output noise, 1 Hz to 10 kHz             0.109 %   1 %        ss                   schematic
+======================================== ========= ========== ==================== ==========
 
 The DAC covers 25.59 % below and 25.59 % above the mid-code current, with
 steps of 1.64 % to 1.68 % (dac deck). Each row is judged by ``signoff run
@@ -135,13 +135,13 @@ run, on the core's netlist with its parallel units merged, which reads the
 same as Magic's netlist where no mismatch sample runs. The table below
 gives its worst figures.
 
-==================================== ========= ========== ==================== ==========
-characteristic                       worst     limit      where                source
-==================================== ========= ========== ==================== ==========
-start-up, ramps of 10 us and 1 ms    559 us    500 us     ff, 70 C, high R     schematic
-start-up, ramps of 10 us and 1 ms    454 us    500 us     ss, 70 C, 1.5 V      schematic
-on-time 2 us after a change of k     -2.26 %   +-3 %      fs, 70 C, 1.9 V      schematic
-==================================== ========= ========== ==================== ==========
+======================================== ========= ========== ==================== ==========
+characteristic                           worst     limit      where                source
+======================================== ========= ========== ==================== ==========
+start-up, ramps of 10 us and 1 ms        559 us    500 us     ff, 70 C, high R     schematic
+start-up, ramps of 10 us and 1 ms        454 us    500 us     ss, 70 C, 1.5 V      schematic
+on-time 2 us after a change of k         -2.26 %   +-3 %      fs, 70 C, 1.9 V      schematic
+======================================== ========= ========== ==================== ==========
 
 The start-up misses its limit with ff and high resistors, for the sink
 after the 1 ms ramp, while the outputs settle in 495 us. signoff/pending
@@ -193,7 +193,9 @@ drawn by ``python3 -m nanobias.plots`` from the run of section 4.
 The on-time is the time the sink takes to discharge the 2 pF cap_mim_m3_1
 from 0.8 V to 0.3 V, judged against C dV / (k 10 nA) with C the capacitor
 measured at the same corner. The trim is made at 27 C and 1.7 V, and the
-ramps start 400 us after a change of k. The table below gives the ontime
+ramps start 400 us after a change of k. An on-time must start at least 2 us
+after a change of k. One that starts as k changes misses 3 %. The table
+below gives the ontime
 bench's figures at each corner, with the capacitance that the sink adds on
 ton at k = 15.
 
@@ -314,10 +316,13 @@ resistor segments add 0.02 % (RP) and 0.10 % (RC).
 
 nanobias_ctrl (rtl/nanobias_ctrl.sv) loads the ADC code on a rising clock
 edge only while busy is low and adc_valid is high, so the sink current
-never changes during a ramp. An ADC code of 0 is stored as 1, because an
+never changes during a ramp. The converter must start an on-time at least
+2 us after the register loads a new code. An ADC code of 0 is stored as 1, because an
 on-time with no sink current would never end. The reset gives k = 15, the
 shortest on-time and so the lowest peak inductor current, and k holds until
 the first valid conversion.
+The register's supply current is not part of the quiescent current and is
+not given yet. It grows with the converter's clock.
 
 The self-checking testbench compares k with its own reference model on
 every cycle of directed cases and 4000 random cycles, 8159 checks with no

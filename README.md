@@ -17,7 +17,8 @@ cascoded NMOS and PMOS mirror fans it out to the outputs, and a dedicated
 NMOS reference with a start-up boost feeds the coded on-time sink. The core
 and trim DAC are drawn as one common-centroid layout (doc/layout_core.png).
 The on-time code comes from nanobias_ctrl, a small register synthesised with
-sky130_fd_sc_hd cells, which loads the ADC's code only between on-times.
+sky130_fd_sc_hd cells, which loads the ADC's code only between on-times, and
+an on-time must start at least 2 us after k changes.
 
 ```
               trim0..4                           rep_en                 k0..3
@@ -77,7 +78,8 @@ its start-up row, which signoff/pending lists, missed.
 | on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | 1.952 | % | ss_cold | -0.89 | 1.952 | met on the schematic |
 | on-time at codes 1 to 15 starting 2 us after a change of k, after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | -2.592 | % | tt sample 8 | -2.592 | 2.482 | met on the schematic |
 
-The last four rows are the project's own. The on-time row is judged on
+The quiescent row covers the analog macro without nanobias_ctrl. The last
+four rows are the project's own. The on-time row is judged on
 ramps that start 400 us after a change of k, and ontime_k_step on ramps that
 start 2 us after it, at the corners and on the 20 samples. The cosim row
 runs the code register in Icarus by d_cosim on the transistor-level macro:
