@@ -951,3 +951,18 @@ misses at 1.5 V and 0 C, 1.9 V and 0 C and 1.9 V and 70 C as before, and at
 lowered the core's current while the mirror's gate vp recovered from its
 kick, and vp's recovery sets the time at both. signoff/pending lists the
 crossed start-up row with these figures.
+
+74. A false operating point passed the output check
+===================================================
+
+XCCA adds a MIM to the core, whose mismatch draw comes before those of the
+later DAC units, the mirror and the sink, so every mismatch sample became a
+new draw. In CI's run of e0bde75 the trim bench's operating point at full
+supply for sample 6 came out with vpc at -0.76 V, the resistor's false state
+of note 60, while every output still carried between 1 nA and 100 nA. The
+trim then read codes 8 and 24 on that state, fitted code 968.71 and
+rejected the part, in the trim and in the ontime bench. A start from the
+operating point now also fails when vpp, vpc, vps or vn1 leaves the rails
+by more than 0.1 V during its 0.2 ms settling segment, and the part is then
+powered up instead. Run again on that sample's netlist and header (outside
+CI), the trim powered the part up and read -1.32 % to -0.51 % after trim.

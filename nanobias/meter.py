@@ -23,6 +23,10 @@ FIXTURE = ROOT / "benches" / "fixture.sp"
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 
 OUTPUTS = ("out0", "out1", "out2", "out3")
+# Gate lines of the macro, which stay between the rails in every running
+# state. res_xhigh_po's false state drives them outside.
+INNER = ("xdut.vpp", "xdut.vpc", "xdut.vps", "xdut.vn1")
+RAIL_MARGIN = 0.1
 AMMETERS = {"out0": "vout0", "out1": "vout1", "out2": "vout2", "out3": "vout3", "rep": "vrep"}
 SETTLE = 1.5e-3
 OPERATING_SETTLE = 0.2e-3
@@ -331,15 +335,18 @@ class Run:
 class Bench:
     """The fixture around a nanobias top level in one ngspice session."""
 
-    def __init__(self, corner, name, top=TOP, settle=SETTLE, cells=(), probes=(), fixture=FIXTURE):
+    def __init__(self, corner, name, top=TOP, settle=SETTLE, cells=(), probes=(), fixture=FIXTURE, inner=None):
         """cells are schematics of leaf cells that the netlist lacks, included after it.
 
         probes are further vectors that every run saves, such as inner node
-        voltages (xdut.xcore.va) or source currents (vhold#branch).
+        voltages (xdut.xcore.va) or source currents (vhold#branch). inner are
+        the nodes that a start from the operating point must keep between the
+        rails, by default the macro's gate lines (none for another top level).
         """
         self.corner = corner
         self.settle = settle
-        self.probes = tuple(probes)
+        self.inner = tuple(INNER if Path(top) == TOP else ()) if inner is None else tuple(inner)
+        self.probes = tuple(dict.fromkeys((*probes, *self.inner)))
         folder = Path(corner.folder)
         deck = write_deck(corner, name, (corner.header, corner.netlist, *cells, top, fixture))
         self.session = Ngspice(deck, folder / f"{name}.log")
@@ -438,16 +445,18 @@ class Bench:
 
         The readings match those after a power-up and cost a fraction of it,
         because most of a power-up goes into the first microseconds of the
-        supply ramp. An operating point that fails, or that leaves an output
-        outside 1 nA to 100 nA, is replaced by a power-up. The startup bench
-        judges the ramp itself.
+        supply ramp. An operating point that fails, that leaves an output
+        outside 1 nA to 100 nA, or that puts an inner node outside the rails,
+        is replaced by a power-up. The startup bench judges the ramp itself.
         """
         try:
             printed = self.start(code, temp=temp, vdd=vdd, rep_en=rep_en, k=k, stop=LONGEST, step=step,
                                  halt=OPERATING_SETTLE, settled=True, alters=alters)
             check_temperature(printed, temp, self.session.log.name)
             powered = Powered(self, temp, step)
-            check_on(powered.segment(0.0, OPERATING_SETTLE), OUTPUTS + (("rep",) if rep_en else ()))
+            settled = powered.segment(0.0, OPERATING_SETTLE)
+            check_on(settled, OUTPUTS + (("rep",) if rep_en else ()))
+            check_rails(settled, self.inner, vdd)
         except MeterError as error:
             self.session.log.write(f"* {error}\n* so the part is powered up instead\n")
             return self.power_up(code, temp=temp, vdd=vdd, rep_en=rep_en, k=k, step=step, alters=alters)
@@ -466,6 +475,20 @@ def check_on(run, outputs):
         if not LOWEST <= current <= HIGHEST:
             raise MeterError(f"{output} carries {current:.4g} A from {start:g} s to {end:g} s, so the core is "
                              f"off or at a false state (log {run.log})")
+
+
+def check_rails(run, nodes, vdd, margin=RAIL_MARGIN):
+    """Raise unless each node stays within margin of vss and vdd over the run."""
+    for node in nodes:
+        if node not in run.waves:
+            raise MeterError(f"the run has no vector {node} (log {run.log})")
+        wave = run.waves[node]
+        if len(wave) == 0 or not np.all(np.isfinite(wave)):
+            raise MeterError(f"{node} has no usable samples (log {run.log})")
+        low, high = float(np.min(wave)), float(np.max(wave))
+        if low < -margin or high > vdd + margin:
+            raise MeterError(f"{node} spans {low:.4g} V to {high:.4g} V, outside the rails, so the core is "
+                             f"at a false state (log {run.log})")
 
 
 def check_temperature(printed, temp, log):

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from nanobias.drift import drift_bench
 from nanobias.kit import header
 from nanobias.meter import (CODE_SETTLE, OPERATING_SETTLE, Bench, Corner, MeterError, ReplicaMeter, Run,
-                            StreamMeter, TableMeter, check_on, check_reading, parse_reading)
+                            StreamMeter, TableMeter, check_on, check_rails, check_reading, parse_reading)
 from nanobias.ontime import (K_ORDER, capacitor, capacitor_program, held_current, node_capacitance,
                              kstep_bench, ontime_bench, program, tail_program)
 from nanobias.trim import TARGET, TrimRejected, read_outputs, trim, trim_bench
@@ -525,6 +525,58 @@ def test_settled_start_of_a_part_that_needs_the_ramp_falls_back_to_a_power_up(tm
     log = Path(bench.session.log.name).read_text()
     assert "off or at a false state" in log
     assert "so the part is powered up instead" in log
+
+
+def railed(folder):
+    """The stand-in with an inner gate node below vss until the supply ramp sets a latch."""
+    latch = ("Ckick    vdd       run  10p\n"
+             "Rrun     run       vss  1meg\n"
+             "Brun     vss       run  I={2e-6*u(v(run,vss)-0.5)}\n"
+             "Bgate    gate      vss  V={1.4*u(v(run,vss)-0.5)-0.7}\n")
+    path = folder / "railed.spice"
+    path.write_text(STANDIN.read_text().replace(".ends nanobias", latch + ".ends nanobias"))
+    return path
+
+
+def test_settled_start_with_an_inner_node_outside_the_rails_falls_back_to_a_power_up(tmp_path):
+    bench = Bench(corner(tmp_path), "settled", railed(tmp_path), settle=300e-6, inner=("xdut.gate",))
+    powered = bench.settle_up(12, temp=27.0, vdd=1.7, rep_en=1)
+    assert powered.now == pytest.approx(300e-6, abs=3e-6)
+    assert powered.last.waves["xdut.gate"][-1] == pytest.approx(0.7, abs=1e-6)
+    assert powered.last.mean("rep") == pytest.approx(standin_current(12), rel=1e-4)
+    bench.close()
+    log = Path(bench.session.log.name).read_text()
+    assert "xdut.gate spans -0.7 V to -0.7 V, outside the rails" in log
+    assert "so the part is powered up instead" in log
+
+
+def test_inner_nodes_are_the_gate_lines_of_the_macro_only(tmp_path):
+    bench = Bench(corner(tmp_path), "settled", STANDIN)
+    assert bench.inner == ()
+    bench.close()
+
+
+def test_check_rails_needs_every_inner_node_between_the_rails():
+    time = np.linspace(0.0, 100e-6, 11)
+    inside, below, above = np.full(11, 0.9), np.full(11, -0.76), np.full(11, 1.9)
+    for waves in ({"vpc": inside, "vpp": below}, {"vpc": below, "vpp": inside}, {"vpc": above, "vpp": inside}):
+        with pytest.raises(MeterError, match="outside the rails"):
+            check_rails(Run(time, waves, "log"), ("vpc", "vpp"), 1.7)
+    spike = inside.copy()
+    spike[5] = -0.5
+    with pytest.raises(MeterError, match="-0.5 V to 0.9 V"):
+        check_rails(Run(time, {"vpc": spike}, "log"), ("vpc",), 1.7)
+    check_rails(Run(time, {"vpc": np.full(11, -0.05), "vpp": np.full(11, 1.75)}, "log"), ("vpc", "vpp"), 1.7)
+
+
+def test_check_rails_fails_on_a_missing_or_garbled_node():
+    time = np.linspace(0.0, 100e-6, 11)
+    with pytest.raises(MeterError, match="no vector vpp"):
+        check_rails(Run(time, {"vpc": np.full(11, 0.9)}, "log"), ("vpc", "vpp"), 1.7)
+    garbled = np.full(11, 0.9)
+    garbled[3] = np.nan
+    with pytest.raises(MeterError, match="no usable samples"):
+        check_rails(Run(time, {"vpc": garbled}, "log"), ("vpc",), 1.7)
 
 
 def test_check_on_needs_every_output_on():
