@@ -6,6 +6,10 @@
 
 .include $ROOT/ip/nanobias.spice
 .option method=gear noinit
+* With the default trtol of 7 the step control fell into steps below 1 us for
+* 2 ms after one code step at ff_hot and the run took 27 minutes; a tighter
+* truncation error keeps it near 10 us there.
+.option trtol=1
 
 *------------------------------------------------------------------------------
 * Device under test

@@ -966,3 +966,19 @@ operating point now also fails when vpp, vpc, vps or vn1 leaves the rails
 by more than 0.1 V during its 0.2 ms settling segment, and the part is then
 powered up instead. Run again on that sample's netlist and header (outside
 CI), the trim powered the part up and read -1.32 % to -0.51 % after trim.
+
+75. The dac deck slowed to 27 minutes at ff_hot
+===============================================
+
+With XCCA in place, the dac deck at ff_hot took 1,652 s against 79 s
+before (signoff sim, outside CI), with the same steps within 0.0004 %. After
+the step from code 18 to 19 the gear step control fell to steps of 0.25 us
+to 0.56 us, and at times picoseconds, for about 2 ms, while every node
+stayed still to a few nanovolts and each time point cost about 90 ms of
+Newton work. The run did not slow down when it started saving at 14.4 ms,
+so the path into that state depends on the exact sequence of steps. Each
+option below was tried on the first 14.6 ms of the deck: gmin of 1e-15
+took 58 s, trtol of 1 took 62 s, chgtol of 1e-16 took 203 s, and the
+deck as it was took 1,125 s. The deck now sets trtol = 1, which tightens
+the truncation error rather than the DC solution. Its three runs took 74 s
+to 77 s each, and the worst step moved from 1.6785 % to 1.6795 % at ss_cold.
