@@ -302,11 +302,10 @@ found U6.
        release ends and a change of k merged with the recharge (note 68),
        the merged core in nanobias.toml (note 70) and wider DAC units
        (note 71) were tried and dropped.
-     - Open. CI's run of 4e91b66 printed 16,277 s, 374 s and 1,173 s of
-       user time for nanobias.toml, nanobias_core.toml and
-       nanobias_crossed.toml, 297 CPU minutes against 150 (CI's run of
-       36facc2 on another day 203); the README names both runs, and
-       signoff/pending lists the budget.
+     - Open. CI's run of 194277f printed 103 CPU minutes, but CI's runs
+       of 4e91b66 and 36facc2 on other days printed 297 and 203 for nearly
+       the same benches; the README names the runs, and signoff/pending
+       lists the budget.
    * - U5
      - A read after every reset would untrim the part for up to 50 us.
      - minor

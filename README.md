@@ -35,7 +35,7 @@ an on-time must start at least 2 us after k changes.
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-4e91b66, on 8 cores of this machine, with an empty HOME. In every bench the
+194277f, on 8 cores of this machine, with an empty HOME. In every bench the
 core and trim DAC are the netlist extracted from the drawn layout
 (capacitance only), and the start-up, mirror and on-time sink are
 schematics with estimated wire loads, which signoff reports as "met on the
@@ -53,30 +53,30 @@ its start-up row, which signoff/pending lists, missed.
 |---|---|---|---|---|---|---|---|
 | each output after trim, from 0.2 V to VDD - 0.9 V | at least -3, at most 3 | -0.197 | % | tt | -0.197 | -0.196 | met on the schematic |
 | each output after the corner's own trim, 27 C and 1.7 V | at least -3, at most 3 | 0.485 | % | ss_cold temp=27 vdd=1.7 | -0.327 | 0.485 | met on the schematic |
-| each output after the sample's own trim, typical | at least -3, at most 3 | -1.888 | % | tt sample 6 | -1.888 | 1.149 | met on the schematic |
+| each output after the sample's own trim, typical | at least -3, at most 3 | -2.161 | % | tt sample 5 | -2.161 | 1.648 | met on the schematic |
 | each output from 0 to 70 C against its 27 C value, after trim | at least -20, at most 30 | -0.781 | % | ff_hot | -0.781 | 0.494 | met on the schematic |
 | each output from 1.5 to 1.9 V | at least -1, at most 1 | 0.58559 | % | ss_cold | 0.429 | 0.58559 | met on the schematic |
-| mean shift of each output under 100 mV, 1 MHz supply ripple through 10 Ohm | at least -2, at most 2 | 0.34749 | % | ss_cold | -0.28475 | 0.34749 | met on the schematic |
-| each output within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 461.75 | us | ss_cold | 113 | 461.75 | met on the schematic |
+| mean shift of each output under 100 mV, 1 MHz supply ripple through 10 Ohm | at least -2, at most 2 | -0.35689 | % | ss_cold | -0.35689 | 0.33828 | met on the schematic |
+| each output within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 466.81 | us | ss_cold | 196.05 | 466.81 | met on the schematic |
 | code 0 below the mid-code current | at least 25 | 25.59 | % | tt | 25.59 | 25.604 | met on the schematic |
 | code 31 above the mid-code current | at least 25 | 25.585 | % | ss_cold | 25.585 | 25.605 | met on the schematic |
-| each code step, as a share of the mid-code current | at most 1.7 | 1.6785 | % | ss_cold | 1.6388 | 1.6785 | met on the schematic |
+| each code step, as a share of the mid-code current | at most 1.7 | 1.6795 | % | ss_cold | 1.6386 | 1.6795 | met on the schematic |
 | on-time at codes 1 to 15 against C dV / (k 10 nA), 2 pF from 0.8 V to 0.3 V, after trim | at least -3, at most 3 | 1.077 | % | ss_cold | 0.098 | 1.077 | met on the schematic |
 | decrease of the on-time from each code to the next | at least 0 | 6.621 | % | ss_cold | 6.621 | 49.956 | met on the schematic |
 | supply current less the delivered outputs, start-up included | at most 120 | 104.24 | nA | tt | 104.24 | 104.24 | met on the schematic |
-| gain margin of the core's self-bias loop, the peak loop gain below unity | at least 6 | 9.2025 | dB | ss_cold | 9.2025 | 17.243 | met on the schematic |
+| gain margin of the core's self-bias loop, the peak loop gain below unity | at least 6 | 9.2025 | dB | ss_cold | 9.2025 | 18.52 | met on the schematic |
 | model against the extracted output current over 0 to 70 C | at least -1, at most 1 | -0.042 | % | ff_hot | -0.042 | 0.019 | met on the schematic |
 | parts within 3 % after trim, 2000 mismatch samples | at least 99 | 99.45 | % | tt | 99.45 | 99.45 | met on the schematic (stretch) |
-| integrated output noise from 1 Hz to 10 kHz, rms | at most 1 | 0.10906 | % | ss_cold | 0.10766 | 0.10906 | met on the schematic (stretch) |
+| integrated output noise from 1 Hz to 10 kHz, rms | at most 1 | 0.10906 | % | ss_cold | 0.10767 | 0.10906 | met on the schematic (stretch) |
 | self-checking bench of nanobias_ctrl against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 74.786 | ns | tt | 74.786 | 74.786 | met |
 | worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.1048 | ns | tt | 0.1048 | 0.1048 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| on-time at codes 1 to 15 after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | 2.051 | % | tt sample 6 | -1.522 | 2.051 | met on the schematic |
+| on-time at codes 1 to 15 after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | 1.977 | % | tt sample 5 | -1.371 | 1.977 | met on the schematic |
 | on-time after trim with k from the code register by d_cosim, before and after an ADC code flagged during a ramp | at least -3, at most 3 | 1.078 | % | ss_cold | 0.153 | 1.078 | met on the schematic |
 | on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | 1.952 | % | ss_cold | -0.89 | 1.952 | met on the schematic |
-| on-time at codes 1 to 15 starting 2 us after a change of k, after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | -2.592 | % | tt sample 8 | -2.592 | 2.482 | met on the schematic |
+| on-time at codes 1 to 15 starting 2 us after a change of k, after the sample's own trim, 20 mismatch samples at typical | at least -3, at most 3 | 2.519 | % | tt sample 2 | -2.466 | 2.519 | met on the schematic |
 
 The quiescent row covers the analog macro without nanobias_ctrl. The last
 four rows are the project's own. The on-time row is judged on
@@ -86,27 +86,34 @@ runs the code register in Icarus by d_cosim on the transistor-level macro:
 an ADC code flagged during an on-time is loaded only after it, and both
 on-times meet 3 % at every corner. The ripple row also judges the sink at
 k = 15 into a held ton, read 520 us after the ripple starts, five of its
-gate line's time constants: it moves by +0.28 % at tt, +0.35 % at ss and
+gate line's time constants: it moves by +0.28 % at tt, +0.34 % at ss and
 +0.22 % at ff. The startup row comes from a command bench that restores
 the resistor's temperature coefficient, as the trim and on-time benches
-do; it reads 462 us at ss and 411 us at ff (design note 72).
+do; it reads 467 us at ss, 382 us at tt and 411 us at ff (design notes 72
+and 73).
 
 The crossed configuration, `signoff run signoff/nanobias_crossed.toml`,
-runs the start-up bench and the on-times right after a change of k at four
-corners that cross the locked ones (ss and ff at 70 C with high resistors,
-fs at 1.9 V and 70 C, sf at 1.5 V and 0 C), on the core's netlist with its
-parallel units merged (set-up, below). Its table from the same run:
+runs the start-up bench with ss and high resistors at 1.5 V and 70 C and at
+1.9 V at 0 C and 70 C, and with ff and high resistors at 1.9 V and 70 C, and
+the on-times right after a change of k with ss and ff at 70 C with high
+resistors, fs at 1.9 V and 70 C and sf at 1.5 V and 0 C. It simulates the
+core's netlist with its parallel units merged (set-up, below). Its table
+from the same run:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| each output and the sink within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 559.13 | us | ff_hires | 263 | 559.13 | missed on the schematic |
+| each output and the sink within 2 % of final after the supply reaches 1.5 V, ramps of 10 us and 1 ms | at most 500 | 558.8 | us | ff_hires | 269.51 | 558.8 | missed on the schematic |
 | on-time at codes 1 to 15 starting 2 us after a change of k, after trim | at least -3, at most 3 | -2.258 | % | fs_hot | -2.258 | 0.709 | met on the schematic |
 
-The on-times after a change of k hold at all four. With the resistor's
-coefficient restored, the start-up meets 500 us with ss at 70 C (454 us)
-and misses it with ff and high resistors only for the sink after the 1 ms
-ramp (559 us, the outputs 495 us). Design notes 66, 67 and 69 give the four
-attempts on the boost, and signoff/pending lists the row.
+The on-times after a change of k hold at all four. The start-up meets
+500 us with ss at 1.5 V and 70 C (461 us). With ss at 1.9 V the CTAT loop
+used to fall back towards zero current after the kick (543 us), and XCCA,
+50 fF from vctat to va, now lands it, so the runs from the 10 us ramp and
+from the rails read at most 449 us at 0 C and 443 us at 70 C. The sink after
+the 1 ms ramp still misses there, at 512 us and 505 us (the outputs 468 us
+and 487 us), and with ff and high resistors at 559 us (the outputs 495 us).
+Design notes 66, 67, 69 and 73 give the attempts, and signoff/pending lists
+the row.
 
 The drawn core's own configuration, `signoff run signoff/nanobias_core.toml`,
 passes Magic's and KLayout's DRC with no error and netgen's LVS, and its row
@@ -121,24 +128,25 @@ it (doc/design_review.rst, T5).
 The untrimmed mid-code replica sits 1.0 % low at typical, 13.2 % low at the
 slow corner and 16.0 % high at the fast corner (at 27 C and 1.7 V), where
 the trim picks codes 16, 25 and 7. Over the 20 mismatch samples its sigma is
-2.83 %, and after trim the outputs spread by 0.74 %. The model, with every
+2.51 %, and after trim the outputs spread by 0.75 %. The model, with every
 matched group that the samples move (the core's loops, the DAC's units and
 cascodes, the resistor segments, the output stacks and the sink), gives
 3.15 % and 0.66 % over 2000 parts, of which 1989 trim within 3 %
 (doc/datasheet.rst, section 5).
 
-The three sign-off runs took 2325 s of wall time and 16,277 s of user CPU
-time (nanobias.toml), 130 s and 374 s (nanobias_core.toml) and 424 s and
-1,173 s (nanobias_crossed.toml): 17,824 s, or 297 CPU minutes, against the
-budget of 150 for the whole sign-off, and 48 minutes of wall time against
-30. The budget is not met, and signoff/pending lists it. The ontime bench
-is the largest share: its 23 runs took 5,652 s from the first to the last
-file of their folders, against 3,787 s for the same runs in CI's run of
-36facc2 on another day (203 CPU minutes in all, with the startup deck in
-place of the start-up bench), so this machine's CPU time moves by half
-between days. The ripple deck, the model bench, the start-up bench and the
-trim bench follow. The core's netlist with its parallel units merged runs
-the on-time bench in a third of the time with the same figures at the
+The three sign-off runs took 743 s of wall time and 5,214 s of user CPU
+time (nanobias.toml), 55 s and 155 s (nanobias_core.toml) and 198 s and
+800 s (nanobias_crossed.toml): 6,169 s, or 103 CPU minutes, within the
+budget of 150 for the whole sign-off, and 18 minutes of wall time for
+`.ci/run`. The same benches took 297 CPU minutes in CI's run of 4e91b66
+and 203 in CI's run of 36facc2 on other days, and the ontime bench's 23
+runs, the largest share, took 1,798 s from the first to the last file of
+their folders in this run against 5,652 s in the run of 4e91b66. This
+machine's CPU time moves by a factor of up to 3 between days, so the budget
+is met only on a fast day, and signoff/pending keeps it. The ripple deck,
+the model bench, the start-up bench and the trim bench follow. The core's
+netlist with its parallel units merged runs the on-time bench in a third of
+the time with the same figures at the
 corners (design note 70), but every mismatch sample becomes a new draw on
 it, and on that draw the trim rejected one sample and another's on-time
 right after a change of k missed 3 %. It is used only where no sample runs,
@@ -184,10 +192,10 @@ note 70).
 
 The trim, drift and core benches, and the trim inside the ontime bench,
 start the part from its operating point at full supply with a 2.5 us step
-limit, and power it up where that point fails or leaves an output off. The
-on-time run itself powers the part up with a 10 us step limit, which a
-pacing source in the fixture holds near 1 us while a ramp runs
-(doc/design_notes.rst, notes 47, 48 and 65).
+limit, and power it up where that point fails, leaves an output off or puts
+a gate line outside the rails. The on-time run itself powers the part up
+with a 10 us step limit, which a pacing source in the fixture holds near
+1 us while a ramp runs (doc/design_notes.rst, notes 47, 48, 65 and 74).
 
 ## 3 Files
 
