@@ -495,14 +495,17 @@ def test_replaced_powered_run_fails(tmp_path):
     bench.close()
 
 
+# A start-up latch that only the supply ramp sets
+LATCH = ("Ckick    vdd       run  10p\n"
+         "Rrun     run       vss  1meg\n"
+         "Brun     vss       run  I={2e-6*u(v(run,vss)-0.5)}\n")
+
+
 def latched(folder):
-    """The stand-in with a start-up latch that only the supply ramp sets, so its operating point is off."""
-    latch = ("Ckick    vdd       run  10p\n"
-             "Rrun     run       vss  1meg\n"
-             "Brun     vss       run  I={2e-6*u(v(run,vss)-0.5)}\n")
+    """The stand-in with its reference held off until the latch is set, so its operating point is off."""
     text = STANDIN.read_text().replace("*u(v(vdd,vss)-1.2)}", "*u(v(vdd,vss)-1.2)*u(v(run,vss)-0.5)}")
     path = folder / "latched.spice"
-    path.write_text(text.replace(".ends nanobias", latch + ".ends nanobias"))
+    path.write_text(text.replace(".ends nanobias", LATCH + ".ends nanobias"))
     return path
 
 
@@ -528,13 +531,10 @@ def test_settled_start_of_a_part_that_needs_the_ramp_falls_back_to_a_power_up(tm
 
 
 def railed(folder):
-    """The stand-in with an inner gate node below vss until the supply ramp sets a latch."""
-    latch = ("Ckick    vdd       run  10p\n"
-             "Rrun     run       vss  1meg\n"
-             "Brun     vss       run  I={2e-6*u(v(run,vss)-0.5)}\n"
-             "Bgate    gate      vss  V={1.4*u(v(run,vss)-0.5)-0.7}\n")
+    """The stand-in with an inner gate node below vss until the latch is set."""
+    gate = "Bgate    gate      vss  V={1.4*u(v(run,vss)-0.5)-0.7}\n"
     path = folder / "railed.spice"
-    path.write_text(STANDIN.read_text().replace(".ends nanobias", latch + ".ends nanobias"))
+    path.write_text(STANDIN.read_text().replace(".ends nanobias", LATCH + gate + ".ends nanobias"))
     return path
 
 
