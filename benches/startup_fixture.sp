@@ -15,10 +15,21 @@
 X1       vdd 0 out0 out1 out2 out3 rep rep_en trim0 trim1 trim2 trim3 trim4 k0 k1 k2 k3 ton nanobias
 
 *------------------------------------------------------------------------------
-* Supply ramp
+* Supply ramp and outages
 *------------------------------------------------------------------------------
-.param ramp=10u  preset=0
-Vsupply  supply    0       PWL(0 {preset*vdd} {ramp} {vdd})
+* After the power-up ramp the supply may fall to 0 V over fall, stay there
+* for holdN and come back over backN, from downN on, four times in a run.
+* The bench sets downN beyond the end of a run that has fewer outages.
+.param ramp=10u  preset=0  fall=1m
+.param down1=1  hold1=50u  back1=10u
+.param down2=2  hold2=50u  back2=10u
+.param down3=3  hold3=50u  back3=10u
+.param down4=4  hold4=50u  back4=10u
+Vsupply  supply    0       PWL(0 {preset*vdd} {ramp} {vdd}
++        {down1} {vdd} {down1+fall} 0 {down1+fall+hold1} 0 {down1+fall+hold1+back1} {vdd}
++        {down2} {vdd} {down2+fall} 0 {down2+fall+hold2} 0 {down2+fall+hold2+back2} {vdd}
++        {down3} {vdd} {down3+fall} 0 {down3+fall+hold3} 0 {down3+fall+hold3+back3} {vdd}
++        {down4} {vdd} {down4+fall} 0 {down4+fall+hold4} 0 {down4+fall+hold4+back4} {vdd})
 Rsupply  supply    vdd     10
 
 *------------------------------------------------------------------------------
@@ -34,18 +45,18 @@ Rsupply  supply    vdd     10
 *------------------------------------------------------------------------------
 * Code pins, code 16, k = 15
 *------------------------------------------------------------------------------
+* Pins tied high follow the supply source.
 Vlow     low       0       0
-Vhigh    high      0       PWL(0 {preset*vdd} {ramp} {vdd})
 Rtrim0   low       trim0   1k
 Rtrim1   low       trim1   1k
 Rtrim2   low       trim2   1k
 Rtrim3   low       trim3   1k
-Rtrim4   high      trim4   1k
-Rrep_en  high      rep_en  1k
-Rk0      high      k0      1k
-Rk1      high      k1      1k
-Rk2      high      k2      1k
-Rk3      high      k3      1k
+Rtrim4   supply    trim4   1k
+Rrep_en  supply    rep_en  1k
+Rk0      supply    k0      1k
+Rk1      supply    k1      1k
+Rk2      supply    k2      1k
+Rk3      supply    k3      1k
 
 *------------------------------------------------------------------------------
 * Comparator input mirror on each output

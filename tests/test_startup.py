@@ -24,6 +24,88 @@ def test_supply_crossing_of_a_ramp():
         startup.supply_crossing(TIME, 0.85 * supply)
 
 
+def test_supply_crossing_after_an_outage_is_the_return():
+    # Up at 10 us, down from 1.0 ms to 1.1 ms, back from 1.15 ms to 1.16 ms
+    time = np.linspace(0.0, 2e-3, 20001)
+    supply = 1.7 * np.interp(time, [0, 10e-6, 1.0e-3, 1.1e-3, 1.15e-3, 1.16e-3, 2e-3], [0, 1, 1, 0, 0, 1, 1])
+    assert startup.supply_crossing(time, supply) == pytest.approx(1.5 / 1.7 * 10e-6, abs=0.2e-6)
+    back = startup.supply_crossing(time, supply, after=1.15e-3)
+    assert back == pytest.approx(1.15e-3 + 1.5 / 1.7 * 10e-6, abs=0.2e-6)
+    with pytest.raises(MeterError, match="never reaches"):
+        startup.supply_crossing(time, np.where(time < 1.1e-3, supply, 0.0), after=1.15e-3)
+
+
+def test_outage_windows_follow_each_other():
+    case = startup.Case(1, 10e-6, 0, 2.5e-3, "10 us ramp",
+                        (startup.Outage(50e-6, 10e-6), startup.Outage(500e-6, 1e-3)))
+    first, short, long = case.windows()
+    assert (first.start, first.bottom, first.end) == (0.0, 0.0, 2.5e-3)
+    assert short.start == pytest.approx(2.5e-3)
+    assert short.bottom == pytest.approx(2.5e-3 + startup.FALL + 50e-6)
+    assert short.end == pytest.approx(short.bottom + 10e-6 + startup.TAIL)
+    assert long.start == pytest.approx(short.end)
+    assert long.bottom == pytest.approx(long.start + startup.FALL + 500e-6)
+    assert long.end == pytest.approx(long.bottom + 1e-3 + startup.TAIL)
+    values = case.parameters()
+    assert values["down1"] == pytest.approx(short.start) and values["down2"] == pytest.approx(long.start)
+    assert (values["hold1"], values["back1"], values["hold2"], values["back2"]) == (50e-6, 10e-6, 500e-6, 1e-3)
+    # Slots without an outage fall beyond the run
+    assert values["down3"] > long.end and values["down4"] > values["down3"]
+
+
+def test_more_outages_than_the_fixture_takes_fail():
+    case = startup.Case(1, 10e-6, 0, 2.5e-3, "10 us ramp", startup.OUTAGES + startup.OUTAGES[:1])
+    with pytest.raises(MeterError, match="takes 4"):
+        case.parameters()
+
+
+def outage_run(recovers):
+    """A run with one 50 us outage: the current comes back with tau 50 us, or stays off."""
+    case = startup.Case(1, 10e-6, 0, 1e-3, "10 us ramp", (startup.Outage(50e-6, 10e-6),))
+    first, outage = case.windows()
+    time = np.unique(np.concatenate([np.linspace(0.0, outage.end, 40001), [first.end, outage.end]]))
+    supply = 1.7 * np.interp(time, [0, 10e-6, outage.start, outage.start + startup.FALL, outage.bottom,
+                                    outage.bottom + 10e-6, outage.end], [0, 1, 1, 0, 0, 1, 1])
+    back = outage.bottom + 10e-6
+    # The part stops half way down the fall
+    current = np.where(time < outage.start + startup.FALL / 2, FINAL * (1 - np.exp(-time / 50e-6)), 0.0)
+    if recovers:
+        current = np.where(time > back, FINAL * (1 - np.exp(-(time - back) / 50e-6)), current)
+    core = np.where((time < outage.start + startup.FALL / 2) | recovers, 0.05, 0.0)
+    return case, time, supply, core, current
+
+
+def test_each_power_up_reads_from_its_own_crossing():
+    case, time, supply, core, current = outage_run(recovers=True)
+    lines = []
+    for window in case.windows():
+        lines += startup.read_window(1, window, time, supply, core, {"out0": current})
+    settles = [float(line.split("=")[1]) for line in lines if line.startswith("settle_us")]
+    # Within 2 % after 50 us ln 50 from its start: from 0 for the first, and
+    # from the end of the return ramp, 1.2 us after its crossing, for the second
+    assert settles[0] == pytest.approx(1e6 * 50e-6 * np.log(50) - 1e6 * 1.5 / 1.7 * 10e-6, abs=0.5)
+    assert settles[1] == pytest.approx(1e6 * (50e-6 * np.log(50) + (1 - 1.5 / 1.7) * 10e-6), abs=0.5)
+
+
+def test_a_part_that_stays_off_after_an_outage_reads_a_lower_bound():
+    case, time, supply, core, current = outage_run(recovers=False)
+    outage = case.windows()[1]
+    back = startup.supply_crossing(time, supply, after=outage.bottom)
+    for core_now in (core, np.full_like(core, 0.05)):
+        lines = startup.read_window(1, outage, time, supply, core_now, {"out0": current, "sink": current})
+        settles = [float(line.split("=")[1]) for line in lines if line.startswith("settle_us")]
+        assert settles == pytest.approx([1e6 * (outage.end - back)] * 2, abs=0.01)
+        assert any("lower bound" in line for line in lines)
+
+
+def test_a_window_beyond_the_run_fails():
+    case, time, supply, core, current = outage_run(recovers=True)
+    outage = case.windows()[1]
+    short = time < outage.end - 100e-6
+    with pytest.raises(MeterError, match="no samples up to"):
+        startup.read_window(1, outage, time[short], supply[short], core[short], {"out0": current[short]})
+
+
 def test_settling_of_a_known_exponential():
     # Within 2 % after tau ln 50 from its start, counted from the supply's crossing
     tau, delay, crossing = 50e-6, 100e-6, 20e-6
