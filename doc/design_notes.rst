@@ -982,3 +982,76 @@ took 58 s, trtol of 1 took 62 s, chgtol of 1e-16 took 203 s, and the
 deck as it was took 1,125 s. The deck now sets trtol = 1, which tightens
 the truncation error rather than the DC solution. Its three runs took 74 s
 to 77 s each, and the worst step moved from 1.6785 % to 1.6795 % at ss_cold.
+
+76. A short supply outage left the start-up without its kick
+============================================================
+
+Run 4 of the start-up bench powers up a discharged part, lets it run for
+1 ms, and then four times takes the supply down to 0 V over 1 ms, holds it
+there for 50 us or 500 us and brings it back over 10 us or 1 ms. Before
+any change to the circuit it read (signoff sim of commit 628849c, outside
+CI, out0 and the sink after each return): at ss_cold the part stayed off
+after 50 us and the 10 us ramp (2,500 us as a lower bound, the sink at
+4.7 nA at the end), and read 769/757 us, 1526/1910 us and 1003/1369 us
+after the other three; at tt 641/971 us and 586/920 us after the two 1 ms
+returns; at ff_hot the sink 514 us after 50 us and the 1 ms return.
+
+The cause is run, the start-up's decision node. With both loops off it has
+neither its pull-up nor its pull-down and keeps its charge: 0.41 V after
+50 us at 0 V at ss, 0 C. The 10 us ramp lifted it to 0.60 V through the
+gate of XMI1, and the kick inverter (a pfet of w = 1, l = 2 against an nfet
+of w = 0.42, l = 4) tripped at 0.57 V at ss, 0 C, 1.5 V, so kick stayed at
+0.01 V and nothing was injected. On a 1 ms ramp the trip point rises with
+vdd and passed run only late in the ramp, which made the tt returns slow.
+XCR keeps run low while vdd ramps only if run starts at 0 V.
+
+XMI1 is now an lvt pfet of w = 0.42, l = 0.5 and XMI2 an nfet of l = 8, so
+that the inverter trips near vdd - |VT| of XMI1: at 0.86 V at ss_cold,
+1.08 V at tt and 1.33 V at ff_hot, and at 0.92 V to 1.33 V at the four
+crossed corners of the start-up (DC sweeps of the inverter alone, outside
+CI). The smaller gate couples less of the ramp into run, which comes back
+at 0.48 V after 50 us at 0 V and the 10 us ramp at ss_cold (one outage in
+ngspice, outside the bench).
+
+With the inverter alone, the sink after 50 us and the 10 us ramp still read
+552 us at ss_cold. The sink's boost timer had the same kind of fault: bstd
+keeps its charge on XCD and bst2n on its gates, so during the ramp bst2n
+opened the keeper XMTK while bstn was still settling, and XMTK took tmr
+from 0.73 V to 0.55 V within a microsecond. tmr came back at 0.99 V
+instead of 1.48 V, and the boost ended about 350 us after the return
+instead of about 750 us, before the sink had settled. A guard nfet XMTKG,
+gated by bstn, now sits in series with the keeper, which thus acts only
+once tmr has crossed the first inverter. tmr comes back at 1.39 V, and the
+start-up bench read as a discharged part at all seven corners (signoff
+sim, outside CI).
+
+The lvt pfet and the new device change the macro's mismatch draws: the lvt
+model takes a different number of draws from the kit's random sequence than
+the regular pfet, and each device draws in netlist order, so every later
+device of the core, the mirror and the on-time sink draws anew in each
+mismatch sample (an ngspice operating point of sample 5 printed each
+device's delvto before and after). The mismatch rows in CI's run are
+therefore a new draw. Tried to keep the old draw, or without a new device,
+through the start-up bench at the seven corners where its rows run (signoff
+sim, outside CI) unless said otherwise:
+
+- a regular pfet of w = 4, l = 0.35 against an nfet of w = 0.5, l = 20
+  trips at 0.69 V at ss_cold, but on the 1 ms ramp it kicks only once vdd
+  passes about 1.3 V, and out0 read 513 us after 50 us and the 1 ms return
+  at ss_cold; with it, the guard in the place of the seventh unit of the
+  timer stack and XCT grown by 7/6 kept every draw, but the sink after the
+  10 us ramp at ff_hot read 460 us against 202 us;
+- XMTK gated by bstn instead of bst2n snapped tmr down at the end of the
+  boost, and the fast edges through the supply's 10 Ohm put 2 % spikes on
+  the outputs: out0 read 1,077 us after the 10 us ramp with ss at 1.9 V
+  and 0 C, and 1,410 us after the 1 ms ramp at 70 C;
+- XMTK returned to bst1 instead of vss emptied tmr into bst1 at the end of
+  the boost, and the sink read 1,078 us with ss at 1.9 V and 0 C (one
+  power-up in ngspice, outside the bench);
+- XCD from bstd to bstn instead of vss read 468 us for the sink after the
+  10 us ramp at ff_hot, against 202 us before;
+- XCD from bst2 to vdd left bstd high on its gates alone, tmr came back at
+  0.74 V and the sink read 625 us at ss_cold (one outage in ngspice);
+- XMTK of w = 0.5, l = 20, too weak to empty tmr during the ramp, let tmr
+  linger at the end of the boost, and the sink read 1,163 us after 50 us
+  and the 1 ms ramp with ss at 1.9 V and 0 C.

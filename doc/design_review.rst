@@ -252,7 +252,7 @@ and the fuse-read path found five cases, U1 to U5. U4 belongs to the crossed
 corners; its cuts are in place, but the budget is not met yet, and
 signoff/pending lists it. The other four concern the fuse-read path, which
 is not built yet, and signoff/pending lists them. The crossed start-up
-found U6.
+found U6, and a restart after a short supply outage U7.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +320,9 @@ found U6.
      - XCCA, 50 fF from vctat to va (note 73).
      - crossed start-up at 1.9 V; the sink after the 1 ms ramp still
        misses, pending.
+   * - U7
+     - After 50 us at 0 V, run kept 0.41 V and no kick came (ss, 0 C).
+     - serious
+     - Kick inverter trips near vdd - VT of its pfet; the boost's keeper
+       waits for bstn (note 76).
+     - startup bench, run 4.

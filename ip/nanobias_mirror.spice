@@ -158,6 +158,9 @@ XMRD     srb     vdd     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0
 * small copy of the sink reference on vnb, which conducts only once the core
 * runs. The keeper latches tmr at vss once it crosses the inverter. The boost
 * is then off for good and draws nothing, and supply ripple can't restart it.
+* After a supply outage bstd and bst2n keep their charge, and bst2n would
+* open the keeper during the next ramp, before bstn settles low, and empty
+* tmr. A guard gated by bstn, in series with the keeper, prevents that.
 * The copy hangs on vnb, not vnr, because the collapse of tmr would otherwise
 * pull its gate charge out of vnr.
 XMSB_1   sb1     vpb     vdd     vdd   sky130_fd_pr__pfet_01v8 w=1.5 l=17.5 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; W/L of eight sink sources
@@ -187,7 +190,8 @@ XMT_4    st3     vnb     st4     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.1
 XMT_5    st4     vnb     st5     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT_6    st5     vnb     st6     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT_7    st6     vnb     vss     vss   sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTK     tmr     bst2n   vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; keeper
+XMTK     tmr     bst2n   tk      vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; keeper
+XMTKG    tk      bstn    vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; guard, holds the keeper off while tmr is high
 XMTI1    bstn    tmr     vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; long pair, small crossbar current on the slow edge
 XMTI2    bstn    tmr     vss     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTI3    bst1    bstn    vdd     vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -246,6 +250,7 @@ Cw_yb      yb      vss 1f
 Cw_vpb     vpb     vss 2f
 Cw_vnb     vnb     vss 2f
 Cw_tmr     tmr     vss 2f
+Cw_tk      tk      vss 1f
 Cw_bst1    bst1    vss 2f
 Cw_bst2    bst2    vss 2f
 Cw_bst2n   bst2n   vss 2f

@@ -6,8 +6,13 @@
 * pulled down by a copy of the PTAT current. It rises only when the CTAT
 * current exceeds 0.125 of the PTAT current, a ratio that no corner moves. While
 * kicked, each loop's current is bounded by its own resistor, so the
-* comparison holds during the kick too. The capacitor to vss keeps run low
-* while vdd ramps, so every power-up begins with a kick.
+* comparison holds during the kick too. The capacitor to vss and XMI2's gate
+* keep run low while vdd ramps. While the supply is off run keeps its
+* charge: 0.44 V after a 1 ms fall to 0 V with ss at 0 C, and 0.48 V once a
+* 10 us ramp has brought the supply back. The kick inverter trips near
+* vdd - |VT| of its lvt pfet, at 0.86 V with ss, 0 C, 1.5 V and up to 1.33 V
+* with ff at 1.9 V, so every power-up begins with a kick, from a discharged
+* part or after an outage.
 
 .subckt nanobias_startup vdd vss vpp vpc vcp vn1 vctat vcn vnrc vnr vps kick
 
@@ -36,8 +41,8 @@ XMK4  vnrc  inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.
 XMK6  vnr   inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink gate line, tens of pF on a 10 nA diode
 
 * kick inverter
-XMI1  kick  run   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=2   ad=0.29   as=0.29   pd=2.58 ps=2.58 ; threshold near vdd / 2 against the weaker pfet
-XMI2  kick  run   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI1  kick  run   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lvt, so the kick fires early in a slow ramp; small gate, little coupling into run
+XMI2  kick  run   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, puts the trip near vdd - |VT| of XMI1
 
 * injector gate, driven to vdd so that supply ripple cannot open the injectors
 XMI3  inj   kick  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
