@@ -1055,3 +1055,27 @@ sim, outside CI) unless said otherwise:
 - XMTK of w = 0.5, l = 20, too weak to empty tmr during the ramp, let tmr
   linger at the end of the boost, and the sink read 1,163 us after 50 us
   and the 1 ms ramp with ss at 1.9 V and 0 C.
+
+77. The resistor's negative branch in the start-up bench
+========================================================
+
+With the new kick inverter and a guard on the keeper (note 76), the
+start-up bench with ss, high resistors, 1.5 V and 70 C read the sink at
+7.98 uA after the 10 us ramp (signoff sim, outside CI). Replayed through
+the bench's library with more nodes saved, the run was quiet until
+1,076.86 us, when the boost was ending, and one time step later RP's top
+node r2 stood at 483 V, then at 1.1 MV by the end, with vpp at 1.98 V and
+vpc at -0.65 V; the bench's check that the PTAT loop is on still passed.
+The same deck in the ngspice program with signoff's .spiceinit stayed in
+the right state. The kit fits res_xhigh_po's voltage coefficient as
+1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 = -0.1228, which turns
+the body's resistance negative above about 1.7 kV across an l = 250 strip
+(tests/test_tempco.py reads -0.552 of its 1 V value at 3 kV), so the
+circuit has a solution with RP at kilovolts, and Newton reached it.
+
+The copy that nanobias/tempco.py writes for the command benches now holds
+|V| at 10 V in that term. The factor is then 1.27e-4 below its value at 1 V
+at 10 V and beyond, and no voltage the macro can put across a strip is
+changed. The start-up bench also fails when r2 leaves the rails by more
+than 0.1 V at any time of a run. The same run at ss_hot then read 461 us.
+The plain decks keep the kit's model.

@@ -10,7 +10,7 @@ import numpy as np
 
 from nanobias.core import missing_cells
 from nanobias.kit import ROOT
-from nanobias.meter import SETTLE, TOP, MeterError, Ngspice, check_temperature, write_deck
+from nanobias.meter import SETTLE, TOP, MeterError, Ngspice, Run, check_rails, check_temperature, write_deck
 from nanobias.trim import bench_command
 
 FIXTURE = ROOT / "benches" / "startup_fixture.sp"
@@ -20,6 +20,7 @@ BAND = 0.02
 FINAL_WINDOW = 100e-6
 CORE_ON = 1e-3
 LOWEST = 1e-9
+RP = "v(x1.xcore.r2)"
 AMMETERS = (("out0", "vm0"), ("out1", "vm1"), ("out2", "vm2"), ("out3", "vm3"), ("sink", "vm4"))
 
 
@@ -187,13 +188,22 @@ def read_window(number, window, time, supply, core, currents):
     return lines
 
 
+def check_core(time, core, supply, log):
+    """Raise unless RP's top node stays between the rails over the run.
+
+    The resistor model's false state takes it to kilovolts while the PTAT
+    check at the end of a window still passes.
+    """
+    check_rails(Run(time, {RP: core}, log), (RP,), float(np.max(supply)))
+
+
 def run_case(session, case, corner):
     session.command("destroy all")
     for name, value in case.parameters().items():
         session.command(f"alterparam {name}={value:.12g}")
     session.command("reset")
     session.command(f"option temp={corner.temp:.12g}")
-    session.command("save " + " ".join(f"i({ammeter})" for _, ammeter in AMMETERS) + " v(supply) v(x1.xcore.r2)")
+    session.command("save " + " ".join(f"i({ammeter})" for _, ammeter in AMMETERS) + f" v(supply) {RP}")
     end = case.windows()[-1].end
     printed = session.command(f"tran 1u {end:.12g} 0 2u")
     check_temperature(printed, corner.temp, session.log.name)
@@ -201,7 +211,8 @@ def run_case(session, case, corner):
     if time[-1] < end - 1e-6:
         raise MeterError(f"run {case.number} stopped at {time[-1]:g} s, short of {end:g} s")
     supply = session.vector("v(supply)")
-    core = session.vector("v(x1.xcore.r2)")
+    core = session.vector(RP)
+    check_core(time, core, supply, session.log.name)
     currents = {name: session.vector(f"i({ammeter})") for name, ammeter in AMMETERS}
     windows = case.windows()
     if case.outages:

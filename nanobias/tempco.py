@@ -4,9 +4,11 @@
 #------------------------------------------------------------------------------
 """ngspice drops the model card's tc1 and tc2 on res_xhigh_po's behavioural
 body. This writes a copy of the kit's body under another name with the card's
-coefficients folded into its expression, and copies of the kit's fixed-width
-cells that call it. Included ahead of the kit's models, the copies take
-precedence, because ngspice keeps the first definition of a subcircuit.
+coefficients folded into its expression and its voltage coefficient held
+within the supply's range (VOLTCO_LIMIT), and copies of the kit's
+fixed-width cells that call it. Included ahead of the kit's models, the
+copies take precedence, because ngspice keeps the first definition of a
+subcircuit.
 
 Usage: python3 -m nanobias.tempco FILE
 """
@@ -16,6 +18,14 @@ import sys
 from pathlib import Path
 
 BODY = "sky130_fd_pr__res_xhigh_po"
+# The kit fits the body's voltage coefficient as 1 - bp2 + bp2 sqrt(1 +
+# (bq2 |V| Efac)^2) with bp2 < 0, which turns negative above about 1.7 kV
+# across an l = 250 strip. Newton can land on that branch, with the strip
+# at kilovolts and the rest of the circuit in a false state. The copy holds
+# |V| in that term at VOLTCO_LIMIT, where the factor differs from its value
+# at 0 V by 1e-4 for the core's strips; the macro never puts more than its
+# supply across one.
+VOLTCO_LIMIT = 10.0
 COPY = "sky130_fd_pr__res_xhigh_po_tc"
 WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 
@@ -59,13 +69,18 @@ def card(body, model):
 
 
 def restored_body(body):
-    """The kit's body under COPY, with resbody's coefficients in rbody's expression."""
+    """The kit's body under COPY, with resbody's coefficients in rbody's expression
+    and the voltage in its voltage coefficient held at VOLTCO_LIMIT."""
     coefficients = card(body, "resbody")
     factor = ("(1+({tc1})*(TEMPER-{tnom})+({tc2})*(TEMPER-{tnom})**2)").format(**coefficients)
     line = re.compile(r"^(rbody\s+t1\s+t2\s+)resbody(\s+r\s*=\s*\{)", re.M | re.I)
     if len(line.findall(body)) != 1:
         raise TempcoError(f"{BODY} has no single rbody element of the expected form")
     body = line.sub(rf"\g<1>resbody\g<2>{factor}*", body)
+    across = "abs(v(t1,t2))"
+    if body.count(across) != 1:
+        raise TempcoError(f"{BODY} has no single voltage coefficient term in {across}")
+    body = body.replace(across, f"min({across},{VOLTCO_LIMIT:g})")
 
     # A card without coefficients, so that an ngspice that did apply them
     # would not apply them twice.
@@ -89,7 +104,8 @@ def restored_cells(text):
 def text(pdk_root=None):
     models, cells = kit_files(pdk_root)
     body = restored_body(subckt(models.read_text(), BODY))
-    head = (f"* {BODY} with its temperature coefficient in the expression\n"
+    head = (f"* {BODY} with its temperature coefficient in the expression and the voltage\n"
+            f"* in its voltage coefficient held at {VOLTCO_LIMIT:g} V\n"
             "* written by nanobias/tempco.py from the kit's files; do not edit")
     return "\n\n".join([head, body, *restored_cells(cells.read_text())]) + "\n"
 

@@ -174,3 +174,15 @@ def test_bench_without_a_corner_fails(monkeypatch, capsys):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert startup.bench_command(startup.startup_bench, ["--bench"]) == 1
     assert "no corner to simulate" in capsys.readouterr().err
+
+
+def test_core_in_the_resistor_false_state_fails():
+    time = np.linspace(0.0, 2e-3, 2001)
+    supply = np.full_like(time, 1.5)
+    core = np.full_like(time, 0.05)
+    startup.check_core(time, core, supply, "log")
+    for false in (480.0, -0.5):
+        bad = core.copy()
+        bad[1500:] = false
+        with pytest.raises(MeterError, match="outside the rails"):
+            startup.check_core(time, bad, supply, "log")

@@ -52,6 +52,40 @@ def test_plain_kit_model_has_no_coefficient(tmp_path):
     assert resistance[70.0] / resistance[27.0] == pytest.approx(1.0, abs=1e-4)
 
 
+def strip_at(folder, volts, restored):
+    """Resistance of one l = 250 strip at typical and 27 C with volts across it."""
+    include = f".include {tempco.write(folder / 'tempco.spice')}\n" if restored else ""
+    deck = ("* strip resistance against voltage\n" + include + kit.header("tt", 27.0, 1.7)
+            + "V1 a 0 1\nX1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=250\n"
+            + ".control\nforeach v " + " ".join(f"{v:g}" for v in volts)
+            + "\nalter V1 $v\nop\nprint -v(a)/i(V1)\nend\n.endc\n.end\n")
+    log = kit.run_ngspice(deck, folder)
+    values = [float(value) for value in re.findall(r"-v\(a\)/i\(v1\) = (\S+)", log)]
+    assert len(values) == len(volts), log[-2000:]
+    return values
+
+
+def test_kit_voltage_coefficient_turns_negative_at_kilovolts(tmp_path):
+    # The kit's fit at 3 kV: 1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2) with
+    # bp2 = -0.1228, bq2 = 1.304 and Efac = 0.0034773 for l = 250, w = 0.35
+    at_1v, at_3kv = strip_at(tmp_path, (1.0, 3000.0), restored=False)
+    assert at_3kv / at_1v == pytest.approx(-0.552, abs=0.01)
+
+
+def test_copy_holds_its_voltage_coefficient(tmp_path):
+    at_1v, at_10v, at_3kv, at_minus_3kv = strip_at(tmp_path, (1.0, 10.0, 3000.0, -3000.0), restored=True)
+    # 1.27e-4 from 1 V to 10 V, and nothing more beyond
+    assert at_10v / at_1v == pytest.approx(1 - 1.27e-4, abs=2e-5)
+    assert at_3kv == pytest.approx(at_10v, rel=1e-6)
+    assert at_minus_3kv == pytest.approx(at_10v, rel=1e-6)
+
+
+def test_body_without_voltage_coefficient_fails(tmp_path):
+    root = changed_kit(tmp_path, "abs(v(t1,t2))", "abs(v(t2,t1))")
+    with pytest.raises(tempco.TempcoError, match="voltage coefficient"):
+        tempco.text(root)
+
+
 def test_missing_kit_fails(tmp_path):
     with pytest.raises(tempco.TempcoError, match="missing"):
         tempco.text(tmp_path / "nokit")
