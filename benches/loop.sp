@@ -108,7 +108,10 @@ let ctat = 0
 let margin = vector(2) * 0
 
 save v(vdd) v(vn1) v(vn1b) v(vpp) v(vpc) v(vpcb) v(vctat) v(vcn) v(vcp) v(xcore.va) v(xcore.r2) v(vps) v(itrim) v(xmirror.vp) v(vnrc) v(vnr) v(xstartup.run)
-tran 10u 2.5m
+* The step is held to 2 us, as in the start-up and ripple runs: with free
+* steps of up to 50 us the power-up fell into the resistor's false state
+* at ss, 0 C (design note 78).
+tran 10u 2.5m 0 2u
 
 let last = length(time) - 1
 let ok = 0

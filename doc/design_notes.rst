@@ -989,7 +989,7 @@ to 77 s each, and the worst step moved from 1.6785 % to 1.6795 % at ss_cold.
 Run 4 of the start-up bench powers up a discharged part, lets it run for
 1 ms, and then four times takes the supply down to 0 V over 1 ms, holds it
 there for 50 us or 500 us and brings it back over 10 us or 1 ms. Before
-any change to the circuit it read (signoff sim of commit 628849c, outside
+any change to the circuit it read (signoff sim of commit ef09564, outside
 CI, out0 and the sink after each return): at ss_cold the part stayed off
 after 50 us and the 10 us ramp (2,500 us as a lower bound, the sink at
 4.7 nA at the end), and read 769/757 us, 1526/1910 us and 1003/1369 us
@@ -1018,8 +1018,8 @@ With the inverter alone, the sink after 50 us and the 10 us ramp still read
 keeps its charge on XCD and bst2n on its gates, so during the ramp bst2n
 opened the keeper XMTK while bstn was still settling, and XMTK took tmr
 from 0.73 V to 0.55 V within a microsecond. tmr came back at 0.99 V
-instead of 1.48 V, and the boost ended about 350 us after the return
-instead of about 750 us, before the sink had settled. A guard nfet XMTKG,
+instead of 1.48 V, and the boost ended about 340 us after the return
+instead of about 1 ms, before the sink had settled. A guard nfet XMTKG,
 gated by bstn, now sits in series with the keeper, which thus acts only
 once tmr has crossed the first inverter. tmr comes back at 1.39 V, and the
 start-up bench read as a discharged part at all seven corners (signoff
@@ -1029,15 +1029,15 @@ The lvt pfet and the new device change the macro's mismatch draws: the lvt
 model takes a different number of draws from the kit's random sequence than
 the regular pfet, and each device draws in netlist order, so every later
 device of the core, the mirror and the on-time sink draws anew in each
-mismatch sample (an ngspice operating point of sample 5 printed each
-device's delvto before and after). The mismatch rows in CI's run are
+mismatch sample (an ngspice operating point of sample 5 printed the
+delvto of devices of the mirror and the on-time sink before and after). The mismatch rows in CI's run are
 therefore a new draw. Tried to keep the old draw, or without a new device,
 through the start-up bench at the seven corners where its rows run (signoff
 sim, outside CI) unless said otherwise:
 
 - a regular pfet of w = 4, l = 0.35 against an nfet of w = 0.5, l = 20
-  trips at 0.69 V at ss_cold, but on the 1 ms ramp it kicks only once vdd
-  passes about 1.3 V, and out0 read 513 us after 50 us and the 1 ms return
+  trips at 0.69 V at ss_cold, about 0.8 V below vdd, so on the 1 ms ramp
+  the kick came late, and out0 read 513 us after 50 us and the 1 ms return
   at ss_cold; with it, the guard in the place of the seventh unit of the
   timer stack and XCT grown by 7/6 kept every draw, but the sink after the
   10 us ramp at ff_hot read 460 us against 202 us;
@@ -1079,3 +1079,16 @@ at 10 V and beyond, and no voltage the macro can put across a strip is
 changed. The start-up bench also fails when r2 leaves the rails by more
 than 0.1 V at any time of a run. The same run at ss_hot then read 461 us.
 The plain decks keep the kit's model.
+
+78. The loop deck fell into the resistor's false state
+======================================================
+
+In CI's run of 1e9cf37 the loop deck's power-up at ss_cold ended with the
+CTAT loop off: between 50 us and 100 us, on free steps of up to 50 us,
+va went to -0.97 V and vpc to -0.81 V, the kit resistor's false state of
+note 60, and stayed there; the kick had released at 20 us with both loops
+running. The deck runs the kit's model, not the copy of note 77. Its
+transient now holds the step to 2 us, as the start-up and ripple runs do.
+Run on CI's decks with that one change (outside CI), it read gain margins of
+9.20 dB and 18.52 dB at ss_cold, 9.25 dB and 11.81 dB at tt and 9.31 dB and
+10.75 dB at ff_hot, in about 68 s at ss_cold against 65 s before.
