@@ -21,7 +21,8 @@ trim:
 
 check: test layout signoff
 
-test:
+# the device-type test reads the extracted core
+test: $(MAGIC)
 	$(PYTHON) -m pytest -q tests
 
 # drawn core and trim DAC; the GDS is never committed
