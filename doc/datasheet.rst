@@ -22,7 +22,11 @@ and a cascoded mirror turns it into four 20 nA sources, a 20 nA replica and
 a 10 nA sink reference. The on-time sink copies that reference into legs of
 1, 2, 4 and 8 units of about one unit's gate area each, switched at both
 ends in a fixed order. Their cascodes drain into one node under a common
-stack of lvt devices, so that ton sees few drains. The strings of the off
+stack of eight lvt fingers, so that ton sees few drains. These are the
+only low-VT devices outside the core, against the device rule of the
+specification, because a regular-VT stack that holds the cascodes in
+saturation puts enough drain capacitance on ton to move the on-time after
+a change of k past 3 % at ss_cold (signoff/pending). The strings of the off
 legs rest at levels read off a running copy of a leg string, so that a
 change of k exchanges little charge with the sink's gate line, and an 80 nA
 boost at the reference's current density settles that line after power-up.
@@ -32,7 +36,12 @@ their resistors while it does, and releases only when the CTAT current
 exceeds 0.125 of the PTAT current and the loops' cascode line conducts.
 A 50 fF capacitor from vctat to va makes va follow vctat down when the kick
 releases, so the CTAT loop lands at its operating point at every supply
-instead of falling back towards zero current.
+instead of falling back towards zero current. The start-up's decision node
+keeps its charge while the supply is off. The kick inverter's pull-down is
+a copy of the PTAT current, so it is off until the loops run, and the kick
+fires once vdd is about 0.6 V above that charge. A part whose supply falls
+to 0 V and comes back therefore starts as a discharged part does, and the
+sink's boost timer restarts in the same way.
 Decoupled gates are cap_mim_m3_1, resistors res_xhigh_po_0p35. The core and
 trim DAC are drawn as one block of 281 um x 263 um (section 10).
 
@@ -250,8 +259,10 @@ after a change of k read -2.26 % to +0.71 %.
 The resistor's temperature coefficient (tc1 = -1.47e-3 - 5e-7 Rs per K,
 tc2 = 2.7e-6 per K2 about 25 C) sets the balance of the sum, and ngspice
 drops it from the kit's behavioural resistor. The trim, drift, ontime,
-cosim, model and core benches include a run-time copy of the resistor with
-the coefficient in its expression. The table below gives the drift bench's
+cosim, startup, model and core benches include a run-time copy of the
+resistor with the coefficient in its expression, and with the voltage in
+its voltage-coefficient fit held at 10 V, because the kit's fit turns the
+resistance negative at kilovolts. The table below gives the drift bench's
 trimmed outputs against their 27 C value.
 
 ========== ========= ==========

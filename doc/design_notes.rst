@@ -1092,3 +1092,58 @@ transient now holds the step to 2 us, as the start-up and ripple runs do.
 Run on CI's decks with that one change (outside CI), it read gain margins of
 9.20 dB and 18.52 dB at ss_cold, 9.25 dB and 11.81 dB at tt and 9.31 dB and
 10.75 dB at ff_hot, in about 68 s at ss_cold against 65 s before.
+
+79. Low-VT devices outside the core
+===================================
+
+The specification allows nfet_01v8_lvt in the core alone. Two blocks
+outside it used lvt devices: XMI1 of the start-up, a pfet_01v8_lvt since
+note 76, and XL1 to XL8 of the on-time sink, the common stack of note 56.
+No bench compared the device types with that list. tests/test_devices.py
+now reads ip/*.spice and Magic's netlist of the drawn core, and on commit
+4fb2338 it failed on those nine devices.
+
+The start-up's XMI1 is a regular pfet of w = 0.42, l = 0.5. Its pull-down
+XMI2 is no longer an nfet on run but a copy of the PTAT current on pd, 1:1
+with XMX2, so it carries nothing while the loops are off, and kick rises
+once vdd is about 0.6 V above whatever charge run kept. After a 1 ms fall
+to 0 V at ss_cold run kept 0.42 V, and on the 1 ms return kick rose at
+vdd = 1.03 V (one outage in ngspice, outside the bench). The start-up bench
+(signoff sim, outside CI) then read 466.7 us at ss_cold, 381.6 us at tt,
+411.6 us at ff_hot and 460.0 us at ss_hot, and every return of run 4 read
+within 55 us of the fresh power-up over the same ramp. The listed misses
+read 559.7 us with ff and high resistors (558.7 us before), 511.7 us with
+ss at 1.9 V and 0 C (511.6 us) and 505.4 us with ss at 1.9 V and 70 C
+(505.3 us). The iq deck read 104.24 nA at tt, and the ripple deck
+-0.505 % at ss_cold, 0.185 % at tt and 0.280 % at ff_hot.
+
+A first try kept XMI2 on run and put a PTAT copy in series with it. At ss
+with high resistors, 1.9 V and 70 C, run 3 of the bench lost the sink's
+boost 13 us in: after rejected time steps tmr fell from 1.80 V to 0.50 V
+within 0.5 us while bstn, bstd and bst2n flipped together, and the sink
+read 685 us. The same run alone in a fresh ngspice session kept the boost
+and read 433 us. That circuit was not kept.
+
+The on-time sink keeps its lvt stack, and signoff/pending lists it under
+device_rule. A regular stack of fingers like the cascodes' (w = 0.42,
+l = 1) sits n UT ln of the density ratio below them and tracks them over
+corner and temperature, but it needs about 100 fingers to hold cd as far
+above xr as the lvt stack does, and every finger adds drain capacitance on
+ton. Three stacks were run through the ontime bench (signoff sim, outside
+CI), against 0.605 % to 1.077 % for the settled on-times and -0.351 % to
+1.952 % after a change of k at ss_cold with the lvt stack:
+
+========= ============== ================= =================== ===============
+fingers   cd - xr, k=15  error at ss_cold  after a change of k sink on ton
+========= ============== ================= =================== ===============
+16        -1 to 6 mV     0.904 to 2.315 %  -0.389 to 5.210 %   17.5 fF
+32        21 to 33 mV    0.993 to 1.831 %  0.142 to 3.768 %    21.4 fF
+48        33 to 48 mV    1.159 to 1.873 %  0.307 to 3.551 %    26.8 fF
+========= ============== ================= =================== ===============
+
+cd - xr is taken from DC sweeps over tt, ss_cold, ff_hot, fs_hot, sf_cold
+and ss_hot at ton = 0.3 V and 0.8 V, and the capacitance from an AC run
+at ss_cold, against 7.5 fF with the lvt stack. Shorter fingers did not
+help: eight to sixteen fingers of l = 0.15, with 3.3 to 6.7 times the W/L
+of the 16 of l = 1, held cd 57 mV to 87 mV below xr at k = 15 at ss_cold,
+and eight of l = 0.25 held it 15 mV to 25 mV below (DC sweeps only).

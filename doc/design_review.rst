@@ -323,6 +323,6 @@ found U6, and a restart after a short supply outage U7.
    * - U7
      - After 50 us at 0 V, run kept 0.41 V and no kick came (ss, 0 C).
      - serious
-     - Kick inverter trips near vdd - VT of its pfet; the boost's keeper
-       waits for bstn (note 76).
+     - The kick inverter's pull-down is a PTAT copy, off while the loops
+       are off; the boost's keeper waits for bstn (notes 76 and 79).
      - startup bench, run 4.

@@ -150,10 +150,16 @@ XU8R2    m8b_2  kr3    vrest8 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 *------------------------------------------------------------------------------
 * With the cascodes alone on ton, their sources followed ton by about 1 %,
 * and the strings' drain charge and the fifteen cascode drains put 13 fF to
-* 17 fF on ton. The lvt devices on vnrc hold cd 74 mV to 82 mV above xr at
-* k = 15, so a cascode source follows ton by about 0.17 %, and ton sees
-* four drain stripes of 0.42 um. The cascode sources sit 4 mV to 6 mV below
-* xr, which lowers the sink current by up to 0.2 %.
+* 17 fF on ton. The lvt devices on vnrc hold cd 60 mV to 86 mV above xr at
+* k = 15 at the locked corners and at fs_hot, sf_cold and ss_hot, so a
+* cascode source follows ton by 0.07 % to 0.27 %, and ton sees four drain
+* stripes of 0.42 um. The cascode sources sit 4 mV to 8 mV below xr, which
+* lowers the sink current by up to 0.2 %.
+* These eight fingers are the macro's only lvt devices outside the core.
+* Regular stacks of 16, 32 and 48 fingers of w = 0.42, l = 1 held cd -1 mV
+* to 48 mV above xr, put 10 fF to 19 fF more on ton, and each moved the
+* on-time after a change of k past 3 % at ss_cold. About 100 fingers would
+* hold cd as far above xr as the lvt stack does.
 * One stack for all legs runs at a lower density at small k and leaves the
 * cascodes more drain voltage there. With a stack for each leg, the on-times
 * at k = 2 to 4 read about 0.5 % longer at ff_hot.

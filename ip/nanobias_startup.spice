@@ -6,13 +6,13 @@
 * pulled down by a copy of the PTAT current. It rises only when the CTAT
 * current exceeds 0.125 of the PTAT current, a ratio that no corner moves. While
 * kicked, each loop's current is bounded by its own resistor, so the
-* comparison holds during the kick too. The capacitor to vss and XMI2's gate
-* keep run low while vdd ramps. While the supply is off run keeps its
-* charge: 0.44 V after a 1 ms fall to 0 V with ss at 0 C, and 0.48 V once a
-* 10 us ramp has brought the supply back. The kick inverter trips near
-* vdd - |VT| of its lvt pfet, at 0.86 V with ss, 0 C, 1.5 V and up to 1.33 V
-* with ff at 1.9 V, so every power-up begins with a kick, from a discharged
-* part or after an outage.
+* comparison holds during the kick too. The capacitor to vss keeps run low
+* while vdd ramps.
+* The kick inverter's pull-down XMI2 is a copy of the PTAT current, so it
+* carries nothing while the loops are off. Through a supply outage run keeps
+* its charge (0.42 V after a 1 ms fall to 0 V with ss at 0 C), and XMI1 then
+* drives kick high once vdd is about 0.6 V above run. Once the loops
+* conduct, XMI2 pulls kick down as run rises to vdd.
 
 .subckt nanobias_startup vdd vss vpp vpc vcp vn1 vctat vcn vnrc vnr vps kick
 
@@ -40,9 +40,9 @@ XMK3  vcn   inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.
 XMK4  vnrc  inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; so has the mirror's NMOS cascode line
 XMK6  vnr   inj   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink gate line, tens of pF on a 10 nA diode
 
-* kick inverter
-XMI1  kick  run   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lvt, so the kick fires early in a slow ramp; small gate, little coupling into run
-XMI2  kick  run   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, puts the trip near vdd - |VT| of XMI1
+* kick inverter, pull-down starved by the PTAT copy
+XMI1  kick  run   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small gate, little of the ramp coupled into run
+XMI2  kick  pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1:1 with XMX2, off while the PTAT loop is off
 
 * injector gate, driven to vdd so that supply ripple cannot open the injectors
 XMI3  inj   kick  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42

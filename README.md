@@ -177,8 +177,11 @@ signoff says FAIL. `make gmid` remakes the gm/ID tables in doc/gmid.csv.
 The trim, drift, ontime, cosim, startup, model and core benches include a
 run-time copy of the kit's res_xhigh_po with its temperature coefficient
 folded into its expression (nanobias/tempco.py), because ngspice drops the
-coefficient of the kit's behavioural resistor. The plain decks (line,
-ripple, iq, dac, loop, noise) run the kit's model as it is.
+coefficient of the kit's behavioural resistor. The copy also holds the
+voltage in the kit's voltage-coefficient fit at 10 V, above the macro's
+supply, because that fit turns the resistance negative at kilovolts and
+Newton once landed there (doc/design_notes.rst, note 77). The plain decks
+(line, ripple, iq, dac, loop, noise) run the kit's model as it is.
 
 The crossed configuration simulates the drawn core from Magic's netlist
 with each group of parallel units written as one line (m = mult = N) and
