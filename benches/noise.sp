@@ -144,7 +144,10 @@ let ctat = 0
 let current = vector(4) * 0
 
 save v(vdd) i(vm0) i(vm1) i(vm2) i(vm3) v(x1.vn1) v(x1.vpp) v(x1.vpc) v(x1.vctat) v(x1.vcn) v(x1.vcp) v(x1.xcore.va) v(x1.xcore.r2) v(x1.vps) v(x1.itrim) v(x1.xmirror.vp) v(x1.vnrc) v(x1.vnr) v(x1.xstartup.run) v(x1.xmirror.tmr) v(x1.xontime.vrest) v(x1.xontime.vrest8) v(x1.xontime.vrest_lower) v(x1.xontime.vrest_upper)
-tran 10u 2.5m
+* The step is held to 2 us, as in the loop, start-up and ripple runs: with
+* free steps the settled part at tt jumped into the resistor's false state
+* 700 us into the run (design note 80).
+tran 10u 2.5m 0 2u
 
 let last = length(time) - 1
 let ok = 0

@@ -1147,3 +1147,18 @@ at ss_cold, against 7.5 fF with the lvt stack. Shorter fingers did not
 help: eight to sixteen fingers of l = 0.15, with 3.3 to 6.7 times the W/L
 of the 16 of l = 1, held cd 57 mV to 87 mV below xr at k = 15 at ss_cold,
 and eight of l = 0.25 held it 15 mV to 25 mV below (DC sweeps only).
+
+80. The noise deck fell into the resistor's false state
+=======================================================
+
+In CI's run of 107c9ba the noise deck at tt, and with it the model bench,
+which runs the same deck, failed with the PTAT loop off. Replayed with
+more nodes saved and signoff's .spiceinit (ngbehavior hsa), the part
+powered up and settled, and about 707 us into the run, on one free step,
+r2 went to -0.81 V and va to -0.94 V, the kit resistor's false state of
+notes 60 and 78, and run and kick followed. The same deck without the
+.spiceinit stayed in the right state. The deck runs the kit's model, and
+its transient now holds the step to 2 us, as the loop, start-up and
+ripple runs do. With that change the three corners read 0.1084 % at tt,
+0.1091 % at ss_cold and 0.1077 % at ff_hot (the decks of that run, outside
+CI), and the tt run took 44 s against 28 s.
