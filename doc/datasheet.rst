@@ -102,7 +102,7 @@ point fails, leaves an output off or puts a gate line outside the rails.
 ==================
 
 Every figure in this datasheet comes from the run of ``.ci/run`` on a clean
-clone of commit 194277f, unless it says otherwise. In that run the core and
+clone of commit 0c1a5ed, unless it says otherwise. In that run the core and
 trim DAC are the netlist extracted from their layout, and the start-up,
 mirror and on-time sink are schematics with estimated wire loads. The
 corners are typical (tt, 1.7 V, 27 C), slow (ss, 1.5 V, 0 C, high resistors
@@ -115,15 +115,15 @@ characteristic                           worst     limit      where             
 ======================================== ========= ========== ==================== ==========
 trimmed output, 0.2 V to VDD - 0.9 V     -0.20 %   +-3 %      tt                   extracted
 trimmed output, own trim per corner      +0.49 %   +-3 %      ss, 27 C, 1.7 V      extracted
-trimmed output, 20 samples               -2.16 %   +-3 %      tt, sample 5         extracted
+trimmed output, 20 samples               -2.22 %   +-3 %      tt, sample 5         extracted
 drift after trim, 0 C to 70 C            -0.78 %   -20/+30 %  ff                   extracted
 line, 1.5 V to 1.9 V                     +0.59 %   1 %        ss                   extracted
-ripple, 100 mV at 1 MHz                  -0.36 %   2 %        ss                   extracted
+ripple, 100 mV at 1 MHz                  -0.50 %   2 %        ss                   extracted
 start-up, ramps of 10 us and 1 ms        467 us    500 us     ss                   schematic
 on-time, codes 1 to 15                   +1.08 %   +-3 %      ss                   schematic
-on-time, 20 samples                      +1.98 %   +-3 %      tt, sample 5         schematic
+on-time, 20 samples                      +1.99 %   +-3 %      tt, sample 5         schematic
 on-time 2 us after a change of k         +1.95 %   +-3 %      ss                   schematic
-the same, 20 samples                     +2.52 %   +-3 %      tt, sample 2         schematic
+the same, 20 samples                     +2.43 %   +-3 %      tt, sample 5         schematic
 on-time with the code register           +1.08 %   +-3 %      ss                   schematic
 quiescent current, without nanobias_ctrl 104.2 nA  120 nA     tt                   schematic
 gain margin of the self-bias loop        9.2 dB    6 dB       ss                   schematic
@@ -137,7 +137,11 @@ steps of 1.64 % to 1.68 % (dac deck). Each row is judged by ``signoff run
 signoff/nanobias.toml``, and spec/table.md of the run lists them in full.
 
 The start-up is read with the resistor's temperature coefficient restored
-(section 7). The crossed configuration (``signoff run
+(section 7). The start-up bench also lets a running part lose its supply
+four times, falling to 0 V over 1 ms, staying there for 50 us or 500 us
+and coming back over 10 us or 1 ms. Every return reads at most 56 us later
+than a fresh power-up over the same ramp, at the three corners and at the
+four crossed corners below. The crossed configuration (``signoff run
 signoff/nanobias_crossed.toml``) runs the start-up and the on-times right
 after a change of k at corners outside the locked three, in the same run,
 on the core's netlist with its parallel units merged, which reads the same
@@ -150,16 +154,16 @@ at 1.5 V and 0 C. The table below gives the worst figure of each.
 ======================================== ========= ========== ==================== ==========
 characteristic                           worst     limit      where                source
 ======================================== ========= ========== ==================== ==========
-start-up, ramps of 10 us and 1 ms        559 us    500 us     ff, 70 C, high R     schematic
+start-up, ramps of 10 us and 1 ms        560 us    500 us     ff, 70 C, high R     schematic
 start-up, ramps of 10 us and 1 ms        512 us    500 us     ss, 0 C, 1.9 V       schematic
 start-up, ramps of 10 us and 1 ms        505 us    500 us     ss, 70 C, 1.9 V      schematic
-start-up, ramps of 10 us and 1 ms        461 us    500 us     ss, 70 C, 1.5 V      schematic
+start-up, ramps of 10 us and 1 ms        460 us    500 us     ss, 70 C, 1.5 V      schematic
 on-time 2 us after a change of k         -2.26 %   +-3 %      fs, 70 C, 1.9 V      schematic
 ======================================== ========= ========== ==================== ==========
 
 The start-up misses its limit for the sink after the 1 ms ramp, with ff and
-high resistors (the outputs 495 us) and with ss at 1.9 V (the outputs
-468 us at 0 C and 487 us at 70 C), where the supply goes on rising for
+high resistors (the outputs 496 us) and with ss at 1.9 V (the outputs
+468 us at 0 C and 489 us at 70 C), where the supply goes on rising for
 210 us after it crosses 1.5 V and the outputs end the ramp about 26 % high.
 The runs from the 10 us ramp and from the rails read at most 449 us with ss
 at 1.9 V. signoff/pending lists the row, and doc/design_notes.rst (notes
@@ -182,7 +186,7 @@ runs                                untrimmed mean % untrimmed sigma % codes    
 tt, 27 C, 1.7 V                     -1.03            0.00              16 to 16 -0.20          0.00            -0.20
 ss, 27 C, 1.7 V                     -13.15           0.00              25 to 25 +0.48          0.00            +0.48
 ff, 27 C, 1.7 V                     +15.96           0.00              7 to 7   -0.33          0.00            -0.33
-20 mismatch samples, tt             -1.33            2.51              13 to 19 +0.00          0.75            -2.16
+20 mismatch samples, tt             -1.34            2.51              13 to 19 -0.09          0.79            -2.22
 2000 model parts, tt                -1.05            3.15              11 to 24 -0.00          0.66            -2.23
 =================================== ================ ================= ======== ============== =============== ===============
 
@@ -192,7 +196,7 @@ the 15 to 16 carry, where the part's own step is wider than the acceptance
 allows (doc/design_notes.rst, note 64). The model's untrimmed sigma of
 3.15 % comes from every matched group that the samples move, listed in
 section 8, and the 20 simulated samples read 2.51 %; after trim the model
-gives 0.66 % and the samples 0.75 %. The last row's trimmed figures cover
+gives 0.66 % and the samples 0.79 %. The last row's trimmed figures cover
 the 1989 parts that trimmed. The first plot gives every DAC step at the
 three corners, the second the simulated samples before and after trim, and
 the third the model's parts against the simulated samples. All three were
@@ -224,8 +228,8 @@ ss       25         +0.61 to +1.08 %  -0.35 to +1.95 %  2.2430 pF        7.46 fF
 ff       7          +0.88 to +1.06 %  -0.08 to +1.32 %  1.7690 pF        6.39 fF
 ======== ========== ================= ================= ================ =============
 
-Over the 20 mismatch samples the on-times read -1.37 % to +1.98 %, and
-2 us after a change of k -2.47 % to +2.52 %. The model, with the matched
+Over the 20 mismatch samples the on-times read -1.37 % to +1.99 %, and
+2 us after a change of k -2.32 % to +2.43 %. The model, with the matched
 groups of section 8, puts the worst on-time of its 1989 trimmed parts at
 -2.88 %, every one within 3 % (on-time yield 99.45 % of the 2000, the
 same 11 parts being rejected by the trim). The sink's current at k = 15
@@ -233,9 +237,9 @@ changes by less than 0.05 % from 0.55 V down to 0.3 V on ton (-0.026 % at
 tt, -0.041 % at ss and -0.032 % at ff).
 
 Under the ripple deck's 100 mV, 1 MHz supply ripple the sink's mean current
-at k = 15 into ton held at 0.55 V moves by +0.28 % at tt, +0.34 % at ss and
-+0.22 % at ff, read 520 us after the ripple starts, about five time
-constants of the sink's gate line, and within 0.035 % of its reading 100 us
+at k = 15 into ton held at 0.55 V moves by +0.19 % at tt, +0.08 % at ss and
++0.28 % at ff, read 520 us after the ripple starts, about five time
+constants of the sink's gate line, and within 0.022 % of its reading 100 us
 earlier.
 
 The cosim bench runs nanobias_ctrl in Icarus, by d_cosim in ngspice, on the

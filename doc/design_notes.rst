@@ -1108,14 +1108,15 @@ XMI2 is no longer an nfet on run but a copy of the PTAT current on pd, 1:1
 with XMX2, so it carries nothing while the loops are off, and kick rises
 once vdd is about 0.6 V above whatever charge run kept. After a 1 ms fall
 to 0 V at ss_cold run kept 0.42 V, and on the 1 ms return kick rose at
-vdd = 1.03 V (one outage in ngspice, outside the bench). The start-up bench
-(signoff sim, outside CI) then read 466.7 us at ss_cold, 381.6 us at tt,
-411.6 us at ff_hot and 460.0 us at ss_hot, and every return of run 4 read
-within 55 us of the fresh power-up over the same ramp. The listed misses
-read 559.7 us with ff and high resistors (558.7 us before), 511.7 us with
-ss at 1.9 V and 0 C (511.6 us) and 505.4 us with ss at 1.9 V and 70 C
-(505.3 us). The iq deck read 104.24 nA at tt, and the ripple deck
--0.505 % at ss_cold, 0.185 % at tt and 0.280 % at ff_hot.
+vdd = 1.03 V (one outage in ngspice, outside the bench). The start-up
+bench (signoff sim, outside CI) then read 466.7 us at ss_cold, 381.6 us at
+tt, 411.6 us at ff_hot and 460.0 us at ss_hot, and every return of run 4
+read at most 56 us later than the fresh power-up over the same ramp. The
+listed misses read 559.7 us with ff and high resistors (558.7 us before),
+511.7 us with ss at 1.9 V and 0 C (511.6 us) and 505.4 us with ss at 1.9 V
+and 70 C (505.3 us). The iq deck read 104.24 nA at tt, and the ripple deck
+-0.505 % at ss_cold (-0.357 % in CI's run of 194277f), 0.185 % at tt and
+0.280 % at ff_hot. CI's run of 0c1a5ed read the same figures.
 
 A first try kept XMI2 on run and put a PTAT copy in series with it. At ss
 with high resistors, 1.9 V and 70 C, run 3 of the bench lost the sink's

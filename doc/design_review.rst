@@ -302,10 +302,10 @@ found U6, and a restart after a short supply outage U7.
        release ends and a change of k merged with the recharge (note 68),
        the merged core in nanobias.toml (note 70) and wider DAC units
        (note 71) were tried and dropped.
-     - Open. CI's run of 194277f printed 103 CPU minutes, but CI's runs
-       of 4e91b66 and 36facc2 on other days printed 297 and 203 for nearly
-       the same benches; the README names the runs, and signoff/pending
-       lists the budget.
+     - Open. CI's run of 0c1a5ed printed 125 CPU minutes, but CI's runs
+       of 4e91b66 and 36facc2 on other days printed 297 and 203 for the
+       benches of that time; the README names the runs, and
+       signoff/pending lists the budget.
    * - U5
      - A read after every reset would untrim the part for up to 50 us.
      - minor
